@@ -1,6 +1,4 @@
 * load: tuned loads MLA and MLB against V*R1/VREF
-.include $ROOT/spice/kw_board.spice
-.include $ROOT/spice/kw_core_env.spice
 .param vbench=0.125 vrefbench=0.2
 .csparam vbench={vbench}
 .csparam vrefbench={vrefbench}
@@ -21,15 +19,16 @@ vsa sa 0 0
 vsb sb 0 0
 vr1 r1n 0 0
 
-* kw_core between the preamp and the baseband, quiet antenna
-rant ant 0 50
-ith ith 0 {ith_host}
-xenv ant outa outb vg vg pg pg v vref sr sa sb r1n en ith vdd 0 kw_core_env
+* kw_core alone, quiet RF, its bias outputs into diodes as in the preamp and the baseband
+rrf rf 0 1k
+xdl iblna iblna 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xdb ibbb ibbb vdd vdd sg13_lv_pmos w=16u l=1u ng=2 m=1
+xcore rf outa outb vg vg pg pg v vref iblna ibbb sr sa sb r1n en vdd 0 kw_core
 
 .control
 set num_threads=1
 op
-let r1 = v(xenv.xcore.r1p)/i(vr1)
+let r1 = v(xcore.r1p)/i(vr1)
 let target = vbench*r1/vrefbench/units
 let ra = v(outa)/i(vsa)
 let rb = v(outb)/i(vsb)
@@ -40,7 +39,7 @@ if errb > erra
   let error_pct = errb
 end
 let vg_v = v(vg)
-let vmr_mv = 1000*v(xenv.xcore.dmr)
+let vmr_mv = 1000*v(xcore.dmr)
 let ir1_ua = 1e6*i(vr1)
 let imr_ua = 1e6*i(vsr)
 print r1 target ra rb erra errb
