@@ -5,10 +5,7 @@
 vdd vdd 0 {vdd}
 ven enin 0 {vdd}
 ren enin en 100
-vvsrc vsrc 0 0.125
-rv vsrc v 1k
-vrsrc vrsrc 0 0.2
-rvref vrsrc vref 1k
+xrefs v vref kw_refs
 
 * replica loop and preamp, wired as in the receiver
 * The preamp is RFIN's load because the match is tuned against its input, and a

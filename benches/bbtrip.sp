@@ -8,7 +8,7 @@ vddc vddc 0 {vdd}
 ven en 0 {vdd}
 
 * detector outputs A and B: 830 ohm and 0.1 pF each around V
-vcm cm 0 0.125
+vcm cm 0 {v_host}
 vd d 0 dc 0 ac 1
 ea a cm d 0 0.5
 eb b cm d 0 -0.5

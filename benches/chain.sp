@@ -10,10 +10,7 @@ vdd vdd 0 {vdd}
 vddbench vddb 0 {vdd}
 ven enin 0 {vdd}
 ren enin en 100
-vvsrc vsrc 0 0.125
-rv vsrc v 1k
-vrsrc vrsrc 0 0.2
-rvref vrsrc vref 1k
+xrefs v vref kw_refs
 ith ith 0 {ith_host}
 
 * 8 MHz clock, rising edges at 1 ns + n*125 ns, from 50 ohm

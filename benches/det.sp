@@ -8,10 +8,7 @@
 vdd vdd 0 {vdd}
 ven enin 0 {vdd}
 ren enin en 100
-vvsrc vsrc 0 0.125
-rv vsrc v 1k
-vrsrc vrsrc 0 0.2
-rvref vrsrc vref 1k
+xrefs v vref kw_refs
 
 * CW tone from 1 us, with a 10 ns edge
 venv env 0 pwl(0 0 1u 0 1.01u 1)

@@ -1,17 +1,14 @@
 * load: tuned loads MLA and MLB against V*R1/VREF
-.param vbench=0.125 vrefbench=0.2
-.csparam vbench={vbench}
-.csparam vrefbench={vrefbench}
+.include $ROOT/spice/kw_board.spice
+.csparam vbench={v_host}
+.csparam vrefbench={vref_host}
 .csparam units=8
 
 * supplies and references
 vdd vdd 0 {vdd}
 ven enin 0 {vdd}
 ren enin en 100
-vvsrc vsrc 0 {vbench}
-rv vsrc v 1k
-vrsrc vrsrc 0 {vrefbench}
-rvref vrsrc vref 1k
+xrefs v vref kw_refs
 
 * current probes at the tuned sources and R1
 vsr sr 0 0

@@ -9,7 +9,7 @@
 ven enin 0 {vdd}
 ren enin en 100
 rv vset v 1k
-vrsrc vrsrc 0 0.2
+vrsrc vrsrc 0 {vref_host}
 rvref vrsrc vref 1k
 vprobe vgo vg dc 0 ac {vinj}
 iprobe 0 vg dc 0 ac {iinj}
@@ -22,7 +22,7 @@ xatt tin att vg testg testg vdd 0 kw_att
 .ends
 
 vdd vdd 0 {vdd}
-vnominal vnom 0 0.125
+vnominal vnom 0 {v_host}
 vzero vzero 0 0
 vtestlow tlow 0 0
 vtesthigh thigh 0 {vdd}

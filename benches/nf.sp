@@ -6,10 +6,7 @@ vdd vdd 0 {vdd}
 vddlna vddlna 0 {vdd}
 ven enin 0 {vdd}
 ren enin en 100
-vvsrc vsrc 0 0.125
-rv vsrc v 1k
-vrsrc vrsrc 0 0.2
-rvref vrsrc vref 1k
+xrefs v vref kw_refs
 
 * antenna
 * The source resistor is noiseless, so the noise analysis returns everything else

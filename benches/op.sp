@@ -6,15 +6,13 @@
 vdd vdd 0 {vdd}
 ven enin 0 {vdd}
 ren enin en 100
-vvsrc vsrc 0 0.125
-rv vsrc v 1k
-vrsrc vrsrc 0 0.2
-rvref vrsrc vref 1k
+xrefs v vref kw_refs
 
 rant ant 0 50
 ith ith 0 {ith_host}
 xenv ant outa outb vg vg pg pg v vref 0 0 0 0 en ith vdd 0 kw_core_env
 
+.csparam vbench={v_host}
 .control
 set num_threads=1
 op
@@ -44,8 +42,8 @@ foreach dev xenv.xcore.xdet.xmr xenv.xcore.xdet.xmla xenv.xcore.xdet.xmlb
 end
 
 * MLA and MLB against V
-let vds_a_mv = 1000*(v(outa) - 0.125)
-let vds_b_mv = 1000*(v(outb) - 0.125)
+let vds_a_mv = 1000*(v(outa) - vbench)
+let vds_b_mv = 1000*(v(outb) - vbench)
 let load_vds_mv = abs(vds_a_mv)
 if abs(vds_b_mv) > load_vds_mv
   let load_vds_mv = abs(vds_b_mv)

@@ -6,6 +6,16 @@
 * one at -50 dBm at ss_hot (doc/notes/kw_det-sensitivity.md)
 .param ith_host=4.6u
 
+* references V and VREF from the host, each through 1 kohm of source resistance
+.param v_host=0.125 vref_host=0.2
+
+.subckt kw_refs V VREF
+vvsrc vsrc 0 {v_host}
+rv vsrc V 1k
+vrsrc vrsrc 0 {vref_host}
+rvref vrsrc VREF 1k
+.ends kw_refs
+
 .subckt kw_match ANT RFIN VSS
 
 * series C_m: with the coil it tunes out the pad and kw_lna's input (175 fF and
