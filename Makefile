@@ -12,7 +12,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 CORE_LEAVES := kw_opamp kw_bias kw_det
 CELLS := kw_lna kw_core kw_bb kw_cmp kw_att
 
-.PHONY: all netlists test chain clean
+.PHONY: all netlists test chain crossings patterns clean
 .SECONDARY:
 all: netlists
 
@@ -35,11 +35,19 @@ build/leaf:
 
 test: netlists
 	python3 -m pytest -q tests
+	signoff run signoff/kw_core.toml
 	signoff run signoff/kaowake.toml
 
 # one chain run at the typical corner
 chain: netlists
 	signoff sim signoff/kaowake.toml chain --corner tt --samples 0
+
+# outside CI: block benches at the range crossings, chain patterns and clock phases
+crossings: netlists
+	sweeps/crossings.sh
+
+patterns: netlists
+	sweeps/patterns.sh
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-* startup: kw_rx from EN rising, no RF, until the chain is settled
+* startup: kw_rx from EN rising, no RF, through the zeroing until the chain is settled
 .include $ROOT/spice/kw_board.spice
 .include $ROOT/spice/kw_rx.spice
 
@@ -18,25 +18,30 @@ rclk clksrc clk 50
 rant ant 0 50
 xmatch ant rfin 0 kw_match
 rtestin testin 0 50
-xrx rfin testin ant dout clk en v vref ith 0 0 vdd 0 kw_rx
+xrx rfin testin ant dout clk en zero v vref ith 0 0 vdd 0 kw_rx
+
+* DOUT and ZERO each into one logic input, DOUT with 20 fF
 xinvp doutb dout vddb vddb sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 xinvn doutb dout 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 cdout dout 0 20f
+xzinvp zerob zero vddb vddb sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xzinvn zerob zero 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 
 .control
 set num_threads=1
-save v(xrx.vg) v(xrx.outa) v(xrx.outb) v(xrx.cmpp) v(xrx.cmpn) v(dout)
+save v(xrx.vg) v(xrx.outa) v(xrx.outb) v(xrx.cmpp) v(xrx.cmpn) v(zero) v(dout)
 tran 1n 15u 0 1n
 
-* settling is read by the post script at the instants before each clock edge
-linearize v(xrx.vg) v(xrx.outa) v(xrx.outb) v(xrx.cmpp) v(xrx.cmpn) v(dout)
+* settling and the fall of ZERO are read by the post script
+linearize v(xrx.vg) v(xrx.outa) v(xrx.outb) v(xrx.cmpp) v(xrx.cmpn) v(zero) v(dout)
 let vg = v(xrx.vg)
 let det = v(xrx.outa) - v(xrx.outb)
 let cmp = v(xrx.cmpp) - v(xrx.cmpn)
+let zero = v(zero)
 let dout_end_v = v(dout)[length(vg) - 1]
 print dout_end_v
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat vg det cmp
+wrdata startup.dat vg det cmp zero
 .endc
 .end

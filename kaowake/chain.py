@@ -6,20 +6,23 @@ import sys
 
 from kaowake import measure
 
-# The wake-up word and its timing, as the chain deck sends it
-WORD = 0xB2C6
-LEAD_ZEROS = 2
+# Bit timing as the chain deck sends it: two zeros, then the 16-bit word
+BIT_COUNT = 18
 START = 1e-6
 BIT_PERIOD = 500e-9
 CLOCK_PERIOD = 125e-9
-CLOCK_DELAY = 1e-9
 DOUT_SETTLE = 60e-9
 
 
-def figures(columns, vdd, word=WORD):
-    bits = measure.word_bits(word, lead_zeros=LEAD_ZEROS)
-    edges = measure.decision_times(len(bits), START, BIT_PERIOD, CLOCK_PERIOD, CLOCK_DELAY)
+def figures(columns, vdd):
     time = columns["time"]
+    bits = measure.envelope_bits(time, columns["env"], BIT_COUNT, START, BIT_PERIOD)
+    if len(set(bits)) < 2:
+        raise measure.MeasureError("the envelope carries no word")
+    clock_edges = measure.rising_crossings(time, columns["clk"], vdd / 2)
+    if clock_edges.size == 0:
+        raise measure.MeasureError("the clock never rises")
+    edges = measure.decision_times(len(bits), START, BIT_PERIOD, CLOCK_PERIOD, clock_edges[0])
     difference = columns["cmpp"] - columns["cmpn"]
     return {
         "bit_errors": measure.bit_errors(time, columns["dout"], bits, edges, DOUT_SETTLE, vdd),
@@ -35,7 +38,7 @@ def main(argv=None):
     if not args.vdd > 0:
         print("chain: no supply voltage given", file=sys.stderr)
         return 2
-    columns = ("time", "dout", "cmpp", "cmpn")
+    columns = ("time", "dout", "cmpp", "cmpn", "clk", "env")
     return measure.report("chain", lambda: figures(measure.read_columns(args.data, columns), args.vdd))
 
 

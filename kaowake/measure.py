@@ -86,6 +86,21 @@ def decision_times(bit_count, start, bit_period, clock_period, clock_delay):
     return np.array(times)
 
 
+def rising_crossings(time, values, level):
+    """Instants where the waveform rises through level, interpolated between samples."""
+    below = values[:-1] < level
+    above = values[1:] >= level
+    index = np.flatnonzero(below & above)
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def envelope_bits(time, envelope, count, start, bit_period):
+    """Bits on air, read from the OOK envelope (0 to 1) at the middle of each bit."""
+    middles = start + (np.arange(count) + 0.5) * bit_period
+    return [int(level > 0.5) for level in sample(time, envelope, middles)]
+
+
 def sample(time, values, at):
     """Linear interpolation of a waveform at the given instants."""
     at = np.asarray(at, dtype=float)

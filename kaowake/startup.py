@@ -17,21 +17,42 @@ BEFORE_EDGE = 2e-9
 BANDS = {"vg": 1e-3, "det": 0.1e-3, "cmp": 0.5e-3}
 
 
-def figures(columns):
+def zero_fall(time, zero, vdd):
+    """First instant after EN rises at which ZERO falls through half the supply."""
+    falls = measure.rising_crossings(time, -zero, -vdd / 2)
+    falls = falls[falls > EN_RISE]
+    if falls.size == 0:
+        raise measure.MeasureError("ZERO never falls")
+    return float(falls[0])
+
+
+def figures(columns, vdd):
     time = columns["time"]
     edges = CLOCK_DELAY + CLOCK_PERIOD * np.arange(1, int((time[-1] - CLOCK_DELAY) / CLOCK_PERIOD) + 1)
     instants = edges[edges > EN_RISE] - BEFORE_EDGE
     settled = {name: measure.settle_time(time, columns[name], instants, band) for name, band in BANDS.items()}
     results = {f"settle_{name}_us": 1e6 * (value - EN_RISE) for name, value in settled.items()}
-    results["settle_us"] = max(results.values())
+    zero_us = 1e6 * (zero_fall(time, columns["zero"], vdd) - EN_RISE)
+
+    # The zeroing stores what the baseband gives when ZERO falls, so A - B and the
+    # comparator inputs must be settled before it. A comparator input that still moves
+    # after ZERO falls shows here as a negative lead.
+    results["zero_us"] = zero_us
+    results["zero_lead_us"] = zero_us - max(results["settle_det_us"], results["settle_cmp_us"])
+    results["settle_us"] = max(zero_us, *(results[f"settle_{name}_us"] for name in BANDS))
     return results
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--data", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "startup.dat"))
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     args = parser.parse_args(argv)
-    return measure.report("startup", lambda: figures(measure.read_columns(args.data, ("time", *BANDS))))
+    if not args.vdd > 0:
+        print("startup: no supply voltage given", file=sys.stderr)
+        return 2
+    columns = ("time", "zero", *BANDS)
+    return measure.report("startup", lambda: figures(measure.read_columns(args.data, columns), args.vdd))
 
 
 if __name__ == "__main__":

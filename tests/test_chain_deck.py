@@ -17,27 +17,46 @@ def si(text):
     return float(match.group(1)) * scale.get(match.group(2), 1.0)
 
 
+def deck_text():
+    return DECK.read_text().replace("\n+", " ")
+
+
+def deck_param(name):
+    match = re.search(rf"^\.param {name}=(\S+)$", deck_text(), re.MULTILINE)
+    if not match:
+        raise AssertionError(f"no parameter {name} in {DECK}")
+    return match.group(1)
+
+
 def deck_source(name):
-    text = DECK.read_text().replace("\n+", " ")
-    match = re.search(rf"^{name}\s+\S+\s+\S+\s+(\w+)\(([^)]*)\)", text, re.MULTILINE)
+    match = re.search(rf"^{name}\s+\S+\s+\S+\s+(\w+)\(([^)]*)\)", deck_text(), re.MULTILINE)
     if not match:
         raise AssertionError(f"no source {name} in {DECK}")
     return match.group(1).lower(), match.group(2).split()
 
 
-def test_envelope_sends_the_word():
+def test_envelope_sends_the_word_after_two_zeros():
+    word = int(deck_param("word"))
+    assert word == 0xB2C6
     kind, values = deck_source("venv")
     assert kind == "pwl"
-    points = np.array([si(value) for value in values]).reshape(-1, 2)
-    bits = measure.word_bits(chain.WORD, lead_zeros=chain.LEAD_ZEROS)
-    middles = chain.START + (np.arange(len(bits)) + 0.5) * chain.BIT_PERIOD
-    assert list(np.interp(middles, points[:, 0], points[:, 1]).round()) == bits
-    assert np.interp(chain.START - 10e-9, points[:, 0], points[:, 1]) == 0
+    bit = {f"{{b{k}}}": str((word >> k) & 1) for k in range(16)}
+    points = np.array([si(bit.get(value, value)) for value in values]).reshape(-1, 2)
+    middles = chain.START + (np.arange(chain.BIT_COUNT) + 0.5) * chain.BIT_PERIOD
+    sent = list(np.interp(middles, points[:, 0], points[:, 1]).round())
+    assert sent == measure.word_bits(word, lead_zeros=2)
 
 
-def test_clock_matches_decision_timing():
+def test_bit_parameters_pick_each_bit():
+    text = deck_text()
+    for k in range(16):
+        assert f".param b{k}={{floor(word/{2 ** k}) - 2*floor(word/{2 ** (k + 1)})}}" in text
+
+
+def test_clock_period_matches_decision_timing():
     kind, values = deck_source("vclk")
     assert kind == "pulse"
-    assert si(values[2]) == pytest.approx(chain.CLOCK_DELAY)
+    assert values[2] == "{clkdelay}"
+    assert si(deck_param("clkdelay")) < chain.CLOCK_PERIOD
     assert si(values[6]) == pytest.approx(chain.CLOCK_PERIOD)
     assert chain.DOUT_SETTLE < chain.CLOCK_PERIOD

@@ -88,19 +88,20 @@ def test_read_wrdata_missing_file(tmp_path):
 
 
 def chain_file(path, flip=None, swap=False):
-    bits = measure.word_bits(chain.WORD, lead_zeros=chain.LEAD_ZEROS)
-    edges = measure.decision_times(len(bits), chain.START, chain.BIT_PERIOD,
-                                   chain.CLOCK_PERIOD, chain.CLOCK_DELAY)
-    sent = list(bits)
+    bits = measure.word_bits(0xB2C6)
+    columns = chain_columns(bits)
     if flip is not None:
+        sent = list(bits)
         sent[flip] ^= 1
-    time, dout = waveform(sent, edges, ones=1.2)
-    difference = np.where(np.interp(time, edges, sent, left=0, right=0) > 0.5, 0.02, -0.01)
+        columns["dout"] = chain_columns(sent)["dout"]
+    time = columns["time"]
+    difference = np.where(columns["cmpp"] > 0, 0.02, np.where(columns["cmpp"] < 0, -0.01, 0.0))
     positive, negative = 0.3 + difference / 2, 0.3 - difference / 2
     if swap:
         positive, negative = negative, positive
-    rows = "\n".join(f"{t:.6e} {d:.4f} {p:.6f} {n:.6f}" for t, d, p, n in zip(time, dout, positive, negative))
-    return write(path, " time dout cmpp cmpn\n" + rows + "\n")
+    rows = "\n".join(f"{t:.6e} {d:.4f} {p:.6f} {n:.6f} {c:.3f} {e:.1f}" for t, d, p, n, c, e in
+                     zip(time, columns["dout"], positive, negative, columns["clk"], columns["env"]))
+    return write(path, " time dout cmpp cmpn clk env\n" + rows + "\n")
 
 
 def test_chain_main_known_answers(tmp_path, capsys):
@@ -147,21 +148,57 @@ def test_settle_time_fails_when_still_moving():
         measure.settle_time(time, ramp, [2e-6, 5e-6, 9e-6, 9.5e-6], 1e-9)
 
 
-def test_startup_main_known_answer_and_missing_data(tmp_path, capsys):
+def startup_file(path, zero_fall, cmp_tau=0.5e-6, cmp_step=0.0):
     from kaowake import startup
     time = np.arange(0, 15e-6, 1e-9)
-    tau = {"vg": 0.3e-6, "det": 1e-6, "cmp": 0.5e-6}
+    tau = {"vg": 0.3e-6, "det": 1e-6, "cmp": cmp_tau}
     rise = np.clip(time - startup.EN_RISE, 0, None)
     columns = {name: 0.05 * np.exp(-rise / value) for name, value in tau.items()}
-    rows = "\n".join(" ".join(f"{columns[n][i]:.9e}" for n in tau) for i in range(0, len(time)))
-    text = " time vg det cmp\n" + "\n".join(f"{t:.9e} {row}" for t, row in zip(time, rows.split("\n")))
-    path = write(tmp_path / "startup.dat", text + "\n")
-    assert startup.main(["--data", path]) == 0
+    # a comparator input that steps when ZERO falls
+    columns["cmp"] = columns["cmp"] + np.where(time > startup.EN_RISE + zero_fall, cmp_step, 0.0)
+    columns["zero"] = np.where((time > startup.EN_RISE) & (time < startup.EN_RISE + zero_fall), 1.2, 0.0)
+    columns["zero"][time <= startup.EN_RISE] = 1.2
+    names = ("vg", "det", "cmp", "zero")
+    rows = (f"{t:.9e} " + " ".join(f"{columns[n][i]:.9e}" for n in names) for i, t in enumerate(time))
+    return write(path, " time vg det cmp zero\n" + "\n".join(rows) + "\n")
+
+
+def startup_figures(capsys, path):
+    from kaowake import startup
+    assert startup.main(["--data", path, "--vdd", "1.2"]) == 0
     out = capsys.readouterr().out
-    # det settles last: 0.05*exp(-t/1us) < 0.1 mV after 6.2 us, read on the next edge
-    settle = float(out.split("settle_us = ")[1].split()[0])
-    assert 6.2 < settle < 6.2 + 0.126
-    assert startup.main(["--data", str(tmp_path / "absent.dat")]) != 0
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines()}
+
+
+def test_startup_known_answer(tmp_path, capsys):
+    # det settles last: 0.05*exp(-t/1us) < 0.1 mV after 6.2 us, read on the next edge;
+    # ZERO falls at 7 us, so it leads by about 0.7 us and the chain is ready at 7 us
+    figures = startup_figures(capsys, startup_file(tmp_path / "a.dat", 7e-6))
+    assert 6.2 < figures["settle_det_us"] < 6.2 + 0.126
+    assert figures["zero_us"] == pytest.approx(7.0, abs=0.01)
+    assert 0.67 < figures["zero_lead_us"] < 0.81
+    assert figures["settle_us"] == pytest.approx(7.0, abs=0.01)
+
+    # ZERO before det has settled: the chain is ready only when det is
+    figures = startup_figures(capsys, startup_file(tmp_path / "b.dat", 4e-6))
+    assert figures["zero_lead_us"] < -2
+    assert 6.2 < figures["settle_us"] < 6.2 + 0.126
+
+
+def test_startup_comparator_moving_after_zero_leads_negative(tmp_path, capsys):
+    figures = startup_figures(capsys, startup_file(tmp_path / "c.dat", 7e-6, cmp_step=2e-3))
+    assert figures["settle_cmp_us"] > 7.0
+    assert figures["zero_lead_us"] < 0
+
+
+def test_startup_fails_without_data_or_zero(tmp_path):
+    from kaowake import startup
+    assert startup.main(["--data", str(tmp_path / "absent.dat"), "--vdd", "1.2"]) != 0
+    path = startup_file(tmp_path / "d.dat", 7e-6)
+    assert startup.main(["--data", path]) != 0
+    never = write(tmp_path / "e.dat", " time vg det cmp zero\n" + "\n".join(
+        f"{t:.9e} 0 0 0 1.2" for t in np.arange(0, 15e-6, 1e-8)) + "\n")
+    assert startup.main(["--data", never, "--vdd", "1.2"]) != 0
 
 
 def test_report_prints_figures_or_fails(capsys):
@@ -173,3 +210,58 @@ def test_report_prints_figures_or_fails(capsys):
 
     assert measure.report("bench", unreadable) == 2
     assert "bench: no data" in capsys.readouterr().err
+
+
+def test_rising_crossings_of_a_known_sine():
+    time = np.linspace(0, 3e-6, 30001)
+    values = np.sin(2 * np.pi * 1e6 * time - 0.5)
+    crossings = measure.rising_crossings(time, values, 0.0)
+    assert crossings == pytest.approx(0.5 / (2 * np.pi * 1e6) + np.arange(3) * 1e-6, abs=1e-10)
+    assert measure.rising_crossings(time, -np.abs(values), 0.5).size == 0
+
+
+def test_envelope_bits_read_at_bit_middles():
+    time = np.linspace(0, 3e-6, 3001)
+    envelope = np.where((time > 1.5e-6) & (time < 2e-6), 1.0, 0.0)
+    assert measure.envelope_bits(time, envelope, 4, 1e-6, 0.5e-6) == [0, 1, 0, 0]
+    with pytest.raises(measure.MeasureError):
+        measure.envelope_bits(time, envelope, 5, 1e-6, 0.5e-6)
+
+
+def chain_columns(word_bits, vdd=1.2, clock_delay=1e-9, invert=False):
+    time = np.arange(0, 10.1e-6, 1e-9)
+    envelope = np.zeros_like(time)
+    for index, bit in enumerate(word_bits):
+        start = chain.START + index * chain.BIT_PERIOD
+        envelope[(time >= start) & (time < start + chain.BIT_PERIOD)] = bit
+    clock = np.where(((time - clock_delay) % chain.CLOCK_PERIOD) < chain.CLOCK_PERIOD / 2, vdd, 0.0)
+    clock[time < clock_delay] = 0.0
+    edges = measure.decision_times(len(word_bits), chain.START, chain.BIT_PERIOD, chain.CLOCK_PERIOD, clock_delay)
+    dout = np.zeros_like(time)
+    difference = np.zeros_like(time)
+    for bit, edge in zip(word_bits, edges):
+        level = bit ^ invert
+        dout[(time >= edge + 5e-9) & (time < edge + 125e-9)] = vdd * level
+        difference[(time >= edge - 100e-9) & (time < edge + 20e-9)] = 4e-3 if bit else -3e-3
+    return {"time": time, "dout": dout, "cmpp": difference, "cmpn": np.zeros_like(time),
+            "clk": clock, "env": envelope}
+
+
+def test_chain_figures_read_word_from_envelope_and_clock():
+    bits = measure.word_bits(0xB2C6)
+    results = chain.figures(chain_columns(bits), 1.2)
+    assert results["bit_errors"] == 0
+    assert results["margin_mv"] == pytest.approx(3.0)
+    inverted = chain.figures(chain_columns(bits, invert=True), 1.2)
+    assert inverted["bit_errors"] == len(bits)
+    late = chain.figures(chain_columns(bits, clock_delay=94e-9), 1.2)
+    assert late["bit_errors"] == 0
+
+
+def test_chain_figures_fail_without_a_word():
+    with pytest.raises(measure.MeasureError):
+        chain.figures(chain_columns([0] * 18), 1.2)
+    columns = chain_columns(measure.word_bits(0xB2C6))
+    columns["clk"] = np.zeros_like(columns["time"])
+    with pytest.raises(measure.MeasureError):
+        chain.figures(columns, 1.2)
