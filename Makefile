@@ -12,7 +12,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 CORE_LEAVES := kw_opamp kw_bias kw_det
 CELLS := kw_lna kw_core kw_bb kw_cmp kw_att
 
-.PHONY: all netlists test chain clean
+.PHONY: all netlists test chain clean layout layout-png
 .SECONDARY:
 all: netlists
 
@@ -32,6 +32,25 @@ build/%.spice: build/leaf/%.spice
 
 build/leaf:
 	mkdir -p $@
+
+# kw_core drawn: the Magic script, then EXTBlock and the tie and wide-space figures
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+layout: build/layout/kw_core.gds
+
+build/layout/kw_core.gds: layout/kw_core.tcl layout/kw_core_gds.py
+	rm -rf build/layout && mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/kw_core.tcl >build/layout/magic.log 2>&1 \
+		|| { tail -5 build/layout/magic.log; exit 1; }
+	@grep -q "^kw_core drawn" build/layout/magic.log || { grep -i "error" build/layout/magic.log; exit 1; }
+	@grep "^kw_core drawn\|^row B\|^series" build/layout/magic.log
+	$(PYTHON_EXE) layout/kw_core_gds.py $@ | tee build/layout/measure.log
+
+layout-png: doc/kw_core_layout.png
+
+doc/kw_core_layout.png: build/layout/kw_core.gds layout/kw_core_png.py
+	GDS=$< PNG=$@ klayout -zz -r layout/kw_core_png.py
 
 test: netlists
 	python3 -m pytest -q tests

@@ -1,0 +1,538 @@
+# kw_core layout: two device rows either side of a routing channel
+#
+# Devices come from the kit's generators. Every terminal is brought out on a
+# Metal2 strap to a Metal3 riser beside its device, and each riser ends on its
+# net's Metal4 track in the channel. Row A lies under the channel, row B over it.
+
+set out_dir [file normalize [expr {[info exists env(KW_CORE_OUT)] ? $env(KW_CORE_OUT) : "build/layout"}]]
+file mkdir $out_dir
+cd $out_dir
+snap internal
+
+# Channel tracks, top (next to row B) to bottom (next to row A): nets of row B
+# alone, nets of both rows, nets of row A alone. Risers of the two rows then
+# overlap in height only on the shared tracks. VSS has a track for each row,
+# joined at the left end of the channel.
+set tracks {
+    SA SB SR DA DB GLA GLB VSS SPA SPB GA GB RF OUTA OUTB
+    DMR VG TAIL a1_X a1_CZ a2_X a2_CZ
+    VSS_A V a2_CSRC a2_D1 VGO a1_CSRC a1_D1 PGO VREF R1P R1N X0 SX0 XR SXR
+    PB NB ENB EN NBB IBLNA IBBB PG VDD
+}
+set split_nets {VSS}
+set track_pitch 0.7
+set track_width 0.3
+set wide_nets {VDD VSS}
+set wide_width 1.0
+
+# Row A gates face the channel from below, row B gates from above
+set gap_device 3.2
+set channel_margin 1.5
+
+# ---------------------------------------------------------------- drawing
+
+proc um {v} { return [format "%.3fum" $v] }
+
+set dry 0
+
+proc rect {layer x1 y1 x2 y2} {
+    global dry
+    if {$dry} { return }
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# Via cuts as Magic contact areas, with both metals 0.05 um beyond the area
+proc via {level x y} {
+    set h 0.1
+    set m 0.15
+    set below [list m1 m2 m3 m4]
+    rect [lindex $below [expr {$level - 1}]] [expr {$x - $m}] [expr {$y - $m}] [expr {$x + $m}] [expr {$y + $m}]
+    rect m[expr {$level + 1}] [expr {$x - $m}] [expr {$y - $m}] [expr {$x + $m}] [expr {$y + $m}]
+    rect via$level [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc hstrap {layer x1 x2 y {w 0.3}} {
+    if {$x1 > $x2} { set t $x1; set x1 $x2; set x2 $t }
+    rect $layer [expr {$x1 - $w / 2}] [expr {$y - $w / 2}] [expr {$x2 + $w / 2}] [expr {$y + $w / 2}]
+}
+
+proc vstrap {layer x y1 y2 {w 0.3}} {
+    if {$y1 > $y2} { set t $y1; set y1 $y2; set y2 $t }
+    rect $layer [expr {$x - $w / 2}] [expr {$y1 - $w / 2}] [expr {$x + $w / 2}] [expr {$y2 + $w / 2}]
+}
+
+# ---------------------------------------------------------------- kit cells
+
+set cells [dict create]
+
+# Generate a kit device into its own cell and read back its ports and outline
+proc kitcell {type params} {
+    global cells
+    set name ${type}_[string map {. p " " _} [join $params _]]
+    if {[dict exists $cells $name]} { return $name }
+    load $name -silent
+    box values 0 0 0 0
+    set p [dict merge [sg13g2::${type}_defaults] $params]
+    # the MIM generator caps w and l at 30 um, so its check is skipped for caps
+    if {$type ne "cap_cmim"} { set p [sg13g2::${type}_check $p] }
+    sg13g2::${type}_draw $p
+    property library sg13g2
+    property gencell $type
+    property parameters $p
+    save $name
+    set scale 0.01
+    set labels [dict create]
+    set f [open $name.mag]
+    while {[gets $f line] >= 0} {
+        switch [lindex $line 0] {
+            magscale { set scale [expr {0.01 * [lindex $line 1] / double([lindex $line 2])}] }
+            rlabel {
+                dict set labels [lindex $line 7] [list [expr {[lindex $line 2] * $scale}] [expr {[lindex $line 3] * $scale}]]
+            }
+            string {
+                if {[lindex $line 1] eq "FIXED_BBOX"} {
+                    set bbox [lmap v [lrange $line 2 5] { expr {$v * $scale} }]
+                }
+            }
+        }
+    }
+    close $f
+    dict set cells $name [dict create labels $labels bbox $bbox]
+    load kw_core
+    return $name
+}
+
+proc cellbbox {name} { global cells; return [dict get $cells $name bbox] }
+proc celllabel {name label} { global cells; return [dict get $cells $name labels $label] }
+proc celllabels {name} { global cells; return [dict get $cells $name labels] }
+
+proc place {name inst x y} {
+    global dry
+    if {$dry} { return }
+    box values [um $x] [um $y] [um $x] [um $y]
+    getcell $name child 0 0 parent [um $x] [um $y]
+    identify $inst
+}
+
+# ---------------------------------------------------------------- risers
+
+set risers [dict create]
+set row_y [dict create]
+
+# A riser climbs from a strap end (Metal2 via2, or a Metal3 pad) to its net's track
+proc riser {net x y {from m2}} {
+    global risers tracks split_nets
+    if {$y < 0 && [lsearch -exact $split_nets $net] >= 0} { set net ${net}_A }
+    if {[lsearch -exact $tracks $net] < 0} { error "net $net has no track" }
+    dict lappend risers $net [list $x $y $from]
+}
+
+# Track centres from the top of the channel down; wide tracks take more room
+proc track_plan {} {
+    global tracks track_pitch track_width wide_nets wide_width track_at track_w channel_height
+    set y -1.0
+    foreach net $tracks {
+        set w [expr {[lsearch -exact $wide_nets $net] >= 0 ? $wide_width : $track_width}]
+        set y [expr {$y - $w / 2}]
+        dict set track_at $net $y
+        dict set track_w $net $w
+        set y [expr {$y - $w / 2 - ($track_pitch - $track_width)}]
+    }
+    set channel_height [expr {-$y + 0.6}]
+}
+
+proc track_y {net} { global track_at channel_top; return [expr {$channel_top + [dict get $track_at $net]}] }
+
+# ---------------------------------------------------------------- MOS
+
+# A MOS device with its straps. w is the finger width, as the generator takes it.
+# nets: drain gate source body. Returns the x where the next device may start.
+proc mos {inst type w l nf nets row x} {
+    global gap_device row_y
+    set face [expr {$row eq "A" ? 1 : -1}]
+    set params [list w $w l $l nf $nf guard 1 viasrc 0 viadrn 0 viagate 100 \
+        topc [expr {$face > 0}] botc [expr {$face < 0}]]
+    set cell [kitcell $type $params]
+    lassign [cellbbox $cell] bx1 by1 bx2 by2
+    set cx [expr {$x + 1.5 - $bx1}]
+    if {$row eq "A"} {
+        set cy [expr {[dict get $row_y A] - $by2}]
+    } else {
+        set cy [expr {[dict get $row_y B] - $by1}]
+    }
+    place $cell $inst $cx $cy
+    lassign $nets nd ng ns nb
+
+    # the generator labels every stripe but the last: even stripes are drains
+    set gx {}; set gy 0
+    dict for {name xy} [celllabels $cell] {
+        lassign $xy lx ly
+        if {[regexp {^G[0-9]*$} $name]} { lappend gx [expr {$cx + $lx}]; set gy [expr {$cy + $ly}] }
+    }
+    set gx [lsort -real $gx]
+    if {$nf == 1} {
+        set dx [list [expr {$cx + [lindex [celllabel $cell D] 0]}]]
+        set sx [list [expr {$cx + [lindex [celllabel $cell S] 0]}]]
+    } else {
+        set x0 [lindex [celllabel $cell D0] 0]
+        set pitch [expr {[lindex [celllabel $cell S1] 0] - $x0}]
+        set dx {}; set sx {}
+        for {set k 0} {$k <= $nf} {incr k} {
+            if {$k % 2} { lappend sx [expr {$cx + $x0 + $k * $pitch}] } else { lappend dx [expr {$cx + $x0 + $k * $pitch}] }
+        }
+    }
+
+    # drain strap in the half away from the gates, source strap nearer them
+    if {$w >= 1.6} {
+        set yd [expr {$cy - $face * $w / 4.0}]
+        set ys [expr {$cy + $face * $w / 4.0}]
+    } else {
+        set yd [expr {$cy - $face * 0.05}]
+        set ys $yd
+    }
+    set x1 [expr {$cx + $bx1}]; set x2 [expr {$cx + $bx2}]
+    set xd [expr {$x1 - 0.6}]; set xb [expr {$x1 - 1.2}]
+    set xs [expr {$x2 + 0.6}]; set xg [expr {$x2 + 1.2}]
+
+    foreach v $dx { sdvia $v $yd }
+    hstrap m2 $xd [lindex $dx end] $yd
+    riser $nd $xd $yd
+    foreach v $sx { sdvia $v $ys }
+    hstrap m2 [lindex $sx 0] $xs $ys
+    riser $ns $xs $ys
+    hstrap m2 [lindex $gx 0] $xg $gy
+    riser $ng $xg $gy
+
+    # body tie on the ring side away from the channel
+    set yb [expr {$row eq "A" ? $cy + $by1 : $cy + $by2}]
+    set xv [expr {$x1 + 0.4}]
+    rect via1 [expr {$xv - 0.1}] [expr {$yb - 0.1}] [expr {$xv + 0.1}] [expr {$yb + 0.1}]
+    rect m1 [expr {$xv - 0.15}] [expr {$yb - 0.105}] [expr {$xv + 0.15}] [expr {$yb + 0.105}]
+    hstrap m2 $xb $xv $yb
+    riser $nb $xb $yb
+    return [expr {$xg + $gap_device - 1.5}]
+}
+
+# Via1 on a source or drain stripe, Metal1 lengthened along the stripe
+proc sdvia {x y} {
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect m1 [expr {$x - 0.105}] [expr {$y - 0.15}] [expr {$x + 0.105}] [expr {$y + 0.15}]
+}
+
+# ---------------------------------------------------------------- rppd
+
+# A resistor as nseg equal segments in series, ends joined by Metal2 straps.
+# nets: the two ends. Returns the x where the next device may start.
+proc res {inst w l nseg nets row x {pitch 0}} {
+    global gap_device row_y
+    set cell [kitcell rppd [list w $w l [expr {$l / double($nseg)}] bar 0 guard 1]]
+    lassign [cellbbox $cell] bx1 by1 bx2 by2
+    if {$pitch == 0} { set pitch [expr {$bx2 - $bx1 + 1.0}] }
+    lassign [celllabel $cell R1] r1x r1y
+    lassign [celllabel $cell R2] r2x r2y
+    if {$row eq "A"} {
+        set cy [expr {[dict get $row_y A] - $by2}]
+        set near $r1y; set far $r2y
+    } else {
+        set cy [expr {[dict get $row_y B] - $by1}]
+        set near $r2y; set far $r1y
+    }
+    set cx [expr {$x + 1.5 - $bx1}]
+    for {set k 0} {$k < $nseg} {incr k} {
+        set xk [expr {$cx + $k * $pitch}]
+        place $cell ${inst}_$k $xk $cy
+        if {$k > 0} {
+            set y [expr {$cy + ($k % 2 ? $far : $near)}]
+            hstrap m2 [expr {$xk - $pitch}] $xk $y 0.4
+        }
+    }
+    lassign $nets na nb
+    riser $na $cx [expr {$cy + $near}]
+    set xl [expr {$cx + ($nseg - 1) * $pitch}]
+    if {$nseg % 2} {
+        # free end away from the channel: strap out beside the ring
+        set y [expr {$cy + $far}]
+        set xr [expr {$xl + $bx2 + 0.6}]
+        hstrap m2 $xl $xr $y 0.4
+        riser $nb $xr $y
+        return [expr {$xr + $gap_device - 1.5}]
+    }
+    riser $nb $xl [expr {$cy + $near}]
+    return [expr {$xl + $bx2 + $gap_device}]
+}
+
+# Resistor units of one size in a row, each with its own pair of nets
+proc resarray {inst w l units row x} {
+    global gap_device row_y
+    set cell [kitcell rppd [list w $w l $l bar 0 guard 1]]
+    lassign [cellbbox $cell] bx1 by1 bx2 by2
+    lassign [celllabel $cell R1] r1x r1y
+    lassign [celllabel $cell R2] r2x r2y
+    set pitch [expr {$bx2 - $bx1 + 1.8}]
+    if {$row eq "A"} {
+        set cy [expr {[dict get $row_y A] - $by2}]
+        set near $r1y; set far $r2y
+    } else {
+        set cy [expr {[dict get $row_y B] - $by1}]
+        set near $r2y; set far $r1y
+    }
+    set cx [expr {$x + 1.5 - $bx1}]
+    set k 0
+    foreach {name nets} $units {
+        set xk [expr {$cx + $k * $pitch}]
+        place $cell ${inst}_$name $xk $cy
+        lassign $nets na nb
+        riser $na $xk [expr {$cy + $near}]
+        set xr [expr {$xk + $bx2 + 0.6}]
+        hstrap m2 $xk $xr [expr {$cy + $far}] 0.4
+        riser $nb $xr [expr {$cy + $far}]
+        incr k
+    }
+    return [expr {$cx + ($k - 1) * $pitch + $bx2 + 0.6 + $gap_device}]
+}
+
+# ---------------------------------------------------------------- MIM
+
+# A MIM capacitor in row B with its plates strapped down towards the channel.
+# nets: top plate, bottom plate. Returns the x where the next device may start.
+proc mim {inst size nets x} {
+    global row_y gap_device
+    set cell [kitcell cap_cmim [list w $size l $size]]
+    lassign [cellbbox $cell] bx1 by1 bx2 by2
+    set drop 4.0
+    set cx [expr {$x + 1.5 - $bx1}]
+    set cy [expr {[dict get $row_y B] + $drop - $by1}]
+    place $cell $inst $cx $cy
+    lassign $nets ntop nbot
+    set yb [expr {$cy + $by1}]
+    set half [expr {$size / 2.0}]
+
+    # bottom plate: Metal5 tab, via4 and via3 onto a riser
+    set xb [expr {$cx - $half / 2}]
+    rect m5 [expr {$xb - 0.5}] [expr {$yb - $drop + 0.5}] [expr {$xb + 0.5}] [expr {$yb + 0.5}]
+    via 4 $xb [expr {$yb - $drop + 1.0}]
+    via 3 $xb [expr {$yb - $drop + 1.0}]
+    riser $nbot $xb [expr {$yb - $drop + 1.0}] m3
+
+    # top plate: TopMetal1 tab past the plate, TopVia1 to a Metal5 pad
+    set xt [expr {$cx + $half / 2}]
+    set ypad [expr {$yb - $drop + 1.6}]
+    rect m6 [expr {$xt - 1.0}] [expr {$ypad - 0.8}] [expr {$xt + 1.0}] [expr {$cy + $half - 1.0}]
+    rect m5 [expr {$xt - 0.6}] [expr {$ypad - 1.1}] [expr {$xt + 0.6}] [expr {$ypad + 0.6}]
+    rect via5 [expr {$xt - 0.31}] [expr {$ypad - 0.31}] [expr {$xt + 0.31}] [expr {$ypad + 0.31}]
+    via 4 $xt [expr {$ypad - 0.6}]
+    via 3 $xt [expr {$ypad - 0.6}]
+    riser $ntop $xt [expr {$ypad - 0.6}] m3
+    return [expr {$cx + $bx2 + $gap_device}]
+}
+
+# ---------------------------------------------------------------- floorplan
+
+load kw_core -silent
+set track_at [dict create]
+set track_w [dict create]
+track_plan
+set channel_top $channel_height
+dict set row_y A [expr {-$channel_margin}]
+dict set row_y B [expr {$channel_top + $channel_margin}]
+
+# ---------------------------------------------------------------- row A: A1, A2
+
+foreach amp {a1 a2} {
+    if {$amp eq "a1"} { lassign {R1P VREF PGO} inp inn out } else { lassign {DMR V VGO} inp inn out }
+    if {![info exists x]} { set x 0.0 }
+    set x [mos ${amp}_MT sg13_lv_pmos 2 1 2 [list ${amp}_CSRC PB VDD VDD] A $x]
+    set x [mos ${amp}_M1 sg13_lv_pmos 4 2 4 [list ${amp}_D1 $inn ${amp}_CSRC VDD] A $x]
+    set x [mos ${amp}_M2 sg13_lv_pmos 4 2 4 [list ${amp}_X $inp ${amp}_CSRC VDD] A $x]
+    set x [mos ${amp}_M3 sg13_lv_nmos 4 2 2 [list ${amp}_D1 ${amp}_D1 VSS VSS] A $x]
+    set x [mos ${amp}_M4 sg13_lv_nmos 4 2 2 [list ${amp}_X ${amp}_D1 VSS VSS] A $x]
+    set x [mos ${amp}_M7 sg13_lv_pmos 2 1 4 [list $out PB VDD VDD] A $x]
+    set x [mos ${amp}_M6 sg13_lv_nmos 4 1 4 [list $out ${amp}_X VSS VSS] A $x]
+    set x [mos ${amp}_MOFF sg13_lv_nmos 0.5 0.13 1 [list ${amp}_X ENB VSS VSS] A $x]
+    set x [res ${amp}_RZ 1 12 1 [list ${amp}_CZ $out] A $x]
+}
+
+# ---------------------------------------------------------------- row A: bias
+
+set x [mos MPI sg13_lv_pmos 1 0.13 1 {ENB EN VDD VDD} A $x]
+set x [mos MNI sg13_lv_nmos 0.5 0.13 1 {ENB EN VSS VSS} A $x]
+set x [mos MPB0 sg13_lv_pmos 2 1 1 {PB PB VDD VDD} A $x]
+set x [mos MPUB sg13_lv_pmos 0.5 0.13 1 {PB EN VDD VDD} A $x]
+set x [res RB 0.5 253 11 {PB NB} A $x]
+set x [mos MNEN sg13_lv_nmos 2 0.13 1 {NB EN VSS VSS} A $x]
+set x [mos MPUG sg13_lv_pmos 1 0.13 1 {PG EN VDD VDD} A $x]
+set x [mos MNVG sg13_lv_nmos 0.5 0.13 1 {VG ENB VSS VSS} A $x]
+
+# R1: segments in series between a dummy at each end
+set r1_w 2
+set r1_l 77
+set r1_segments 7
+set x [resarray R1D 2 [expr {$r1_l / double($r1_segments)}] {L {VSS VSS}} A $x]
+set x [res R1 $r1_w $r1_l $r1_segments {R1P R1N} A $x]
+set x [resarray R1D 2 [expr {$r1_l / double($r1_segments)}] {R {VSS VSS}} A $x]
+
+# mirror bank
+set x [mos MP0 sg13_lv_pmos 4 1 2 {X0 PG VDD VDD} A $x]
+set x [mos MPR sg13_lv_pmos 4 1 8 {XR PG VDD VDD} A $x]
+set x [mos MPL sg13_lv_pmos 4 1 2 {IBLNA PG VDD VDD} A $x]
+set x [mos MPN sg13_lv_pmos 4 1 2 {NBB PG VDD VDD} A $x]
+set x [mos MPT sg13_lv_pmos 4 1 32 {TAIL PG VDD VDD} A $x]
+set x [mos MND sg13_lv_nmos 4 1 1 {NBB NBB VSS VSS} A $x]
+set x [mos MNO sg13_lv_nmos 4 1 1 {IBBB NBB VSS VSS} A $x]
+
+# pair replicas
+set x [res RX0 1 9.6 1 {X0 SX0} A $x]
+set x [mos MX0 sg13_lv_pmos 5 0.5 1 {R1P VSS SX0 X0} A $x]
+set x [res RXR 2 4.7 1 {XR SXR} A $x]
+set x [mos MXR sg13_lv_pmos 5 0.5 4 {DMR VSS SXR XR} A $x]
+set row_a_end $x
+
+# Risers of two nets must not meet where row A's and row B's overlap in x
+proc clashes {} {
+    global risers
+    set clash {}
+    set spans [list]
+    dict for {net list} $risers {
+        foreach r $list {
+            lassign $r rx ry
+            lappend spans [list $net $rx [expr {min($ry, [track_y $net])}] [expr {max($ry, [track_y $net])}]]
+        }
+    }
+    foreach a $spans {
+        foreach b $spans {
+            lassign $a na xa a1 a2
+            lassign $b nb xb b1 b2
+            if {$na ne $nb && abs($xa - $xb) < 0.55 && $a1 < $b2 + 0.3 && $b1 < $a2 + 0.3 && $xa <= $xb} {
+                lappend clash "$na at $xa and $nb at $xb"
+            }
+        }
+    }
+    return $clash
+}
+
+# ---------------------------------------------------------------- row B: detector
+
+# Detector sizes. The pair is split in two halves of pair_fingers/2 fingers each.
+set pair_w 5
+set pair_l 0.5
+set pair_fingers 8
+set unit_w 2
+set unit_l 1
+set mr_units 4
+set ml_units 8
+set array_dummies 1
+# half of the common-centroid row (A: MLA, B: MLB, R: MR); the other half mirrors it
+set array_half_pattern {A B A B R B A B A R}
+set rs_w 2
+set rs_l 2.2
+set rp_w 0.5
+set rp_l 19.2
+set ri_w 1
+set ri_l 15.2
+set cp_size 20
+set cg_size 36
+set cc_size 36
+
+proc row_b {x0} {
+    global pair_w pair_l pair_fingers unit_w unit_l mr_units ml_units array_dummies array_half_pattern
+    global rs_w rs_l rp_w rp_l ri_w ri_l cp_size cg_size cc_size
+    set x $x0
+    set x [mim a1_CC $cc_size {a1_X a1_CZ} $x]
+    set x [mim a2_CC $cc_size {a2_X a2_CZ} $x]
+    set x [mim CPA $cp_size {RF GA} $x]
+    set x [mim CPB $cp_size {VSS GB} $x]
+
+    # input pair, ABBA
+    set half [expr {$pair_fingers / 2}]
+    foreach {name nets} {MPA_0 {DA GA SPA TAIL} MPB_0 {DB GB SPB TAIL} MPB_1 {DB GB SPB TAIL} MPA_1 {DA GA SPA TAIL}} {
+        set x [mos $name sg13_lv_pmos $pair_w $pair_l $half $nets B $x]
+    }
+
+    # degeneration, ABBA in halves of half the width, dummies at the ends
+    set x [resarray RS [expr {$rs_w / 2.0}] $rs_l {
+        DL {VSS VSS} A0 {TAIL SPA} B0 {TAIL SPB} B1 {TAIL SPB} A1 {TAIL SPA} DR {VSS VSS}
+    } B $x]
+
+    # MR, MLA and MLB units in one common-centroid row: a mirrored half pattern
+    set pattern [concat $array_half_pattern [lreverse $array_half_pattern]]
+    set unit_nets [dict create R {DMR VG SR VSS} A {DA GLA SA VSS} B {DB GLB SB VSS} D {VSS VSS VSS VSS}]
+    set order [concat [lrepeat $array_dummies D] $pattern [lrepeat $array_dummies D]]
+    set count [dict create R 0 A 0 B 0 D 0]
+    foreach unit $order {
+        set name [dict get {R MR A MLA B MLB D MD} $unit]_[dict get $count $unit]
+        dict incr count $unit
+        set x [mos $name sg13_lv_nmos $unit_w $unit_l 1 [dict get $unit_nets $unit] B $x]
+    }
+    if {[dict get $count R] != $mr_units || [dict get $count A] != $ml_units} { error "array pattern does not hold the unit counts" }
+
+    set x [resarray RG $rp_w $rp_l {PA {GA VSS} PB {GB VSS} GA {VG GLA} GB {VG GLB}} B $x]
+    set x [resarray RI $ri_w $ri_l {A {DA OUTA} B {DB OUTB}} B $x]
+    set x [mim CGA $cg_size {RF GLA} $x]
+    set x [mim CGB $cg_size {VSS GLB} $x]
+    return $x
+}
+
+# Row B is moved along in 0.3 um steps until no riser meets another
+set saved $risers
+set dry 1
+for {set step 0} {$step < 40} {incr step} {
+    set risers $saved
+    row_b [expr {0.3 * $step}]
+    set found [clashes]
+    if {[llength $found] == 0} { break }
+    if {$step < 3} { puts "step $step: $found" }
+}
+set dry 0
+set risers $saved
+if {$step == 40} { error "riser clash: [join [clashes] {; }]" }
+set row_b_end [row_b [expr {0.3 * $step}]]
+puts "row B moved by [expr {0.3 * $step}] um"
+if {[llength [clashes]]} { error "riser clash: [join [clashes] {; }]" }
+
+# ---------------------------------------------------------------- channel
+
+dict for {net list} $risers {
+    set yt [track_y $net]
+    set xs {}
+    foreach r $list {
+        lassign $r rx ry from
+        if {$from eq "m2"} { via 2 $rx $ry }
+        vstrap m3 $rx $ry $yt
+        via 3 $rx $yt
+        lappend xs $rx
+    }
+    set xs [lsort -real $xs]
+    hstrap m4 [lindex $xs 0] [lindex $xs end] $yt [dict get $track_w $net]
+}
+
+# split tracks joined at the left end
+foreach net $split_nets {
+    set xj -1.5
+    foreach name [list $net ${net}_A] {
+        set xs [lmap r [dict get $risers $name] { lindex $r 0 }]
+        set yt [track_y $name]
+        hstrap m4 $xj [tcl::mathfunc::min {*}$xs] $yt [dict get $track_w $name]
+        via 3 $xj $yt
+    }
+    vstrap m3 $xj [track_y $net] [track_y ${net}_A]
+}
+
+# ---------------------------------------------------------------- ports
+
+set ports {RF OUTA OUTB VGO VG PGO PG V VREF IBLNA IBBB SR SA SB R1N EN VDD VSS}
+set index 1
+foreach net $ports {
+    set xs [lsort -real [lmap r [dict get $risers $net] { lindex $r 0 }]]
+    set px [lindex $xs [expr {[llength $xs] / 2}]]
+    set py [track_y $net]
+    box values [um $px] [um $py] [um $px] [um $py]
+    label $net c m4
+    port make $index
+    incr index
+}
+
+save kw_core
+gds write kw_core.gds
+puts [format "kw_core drawn: row A %.1f um, row B %.1f um, channel %.1f um" $row_a_end $row_b_end $channel_height]
+quit -noprompt
