@@ -42,13 +42,18 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Via cuts as Magic contact areas, with both metals 0.05 um beyond the area
-proc via {level x y} {
+# Via cuts as Magic contact areas. The metal below is drawn long in x and the
+# metal above long in y (or both square), so that pads meet Mx.d's 0.144 um2
+# without closing the 0.3 um gaps between risers.
+proc via {level x y {shape hv}} {
     set h 0.1
-    set m 0.15
-    set below [list m1 m2 m3 m4]
-    rect [lindex $below [expr {$level - 1}]] [expr {$x - $m}] [expr {$y - $m}] [expr {$x + $m}] [expr {$y + $m}]
-    rect m[expr {$level + 1}] [expr {$x - $m}] [expr {$y - $m}] [expr {$x + $m}] [expr {$y + $m}]
+    set layers [list m1 m2 m3 m4 m5]
+    set below [lindex $layers [expr {$level - 1}]]
+    set above [lindex $layers $level]
+    lassign [expr {$shape eq "hv" ? {0.25 0.15 0.15 0.25} : {0.15 0.25 0.25 0.15}}] bx by ax ay
+    if {$shape eq "square"} { lassign {0.25 0.25 0.25 0.25} bx by ax ay }
+    rect $below [expr {$x - $bx}] [expr {$y - $by}] [expr {$x + $bx}] [expr {$y + $by}]
+    rect $above [expr {$x - $ax}] [expr {$y - $ay}] [expr {$x + $ax}] [expr {$y + $ay}]
     rect via$level [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
@@ -151,8 +156,8 @@ proc track_y {net} { global track_at channel_top; return [expr {$channel_top + [
 proc mos {inst type w l nf nets row x} {
     global gap_device row_y
     set face [expr {$row eq "A" ? 1 : -1}]
-    set params [list w $w l $l nf $nf guard 1 viasrc 0 viadrn 0 viagate 100 \
-        topc [expr {$face > 0}] botc [expr {$face < 0}]]
+    # gate contacts on both ends: with one row the ring comes too close for pSD.i and pSD.j
+    set params [list w $w l $l nf $nf guard 1 viasrc 0 viadrn 0 viagate 100 topc 1 botc 1]
     set cell [kitcell $type $params]
     lassign [cellbbox $cell] bx1 by1 bx2 by2
     set cx [expr {$x + 1.5 - $bx1}]
@@ -168,7 +173,7 @@ proc mos {inst type w l nf nets row x} {
     set gx {}; set gy 0
     dict for {name xy} [celllabels $cell] {
         lassign $xy lx ly
-        if {[regexp {^G[0-9]*$} $name]} { lappend gx [expr {$cx + $lx}]; set gy [expr {$cy + $ly}] }
+        if {[regexp {^G[0-9]*$} $name]} { lappend gx [expr {$cx + $lx}]; set gy [expr {$cy + $face * abs($ly)}] }
     }
     set gx [lsort -real $gx]
     if {$nf == 1} {
@@ -187,28 +192,35 @@ proc mos {inst type w l nf nets row x} {
     if {$w >= 1.6} {
         set yd [expr {$cy - $face * $w / 4.0}]
         set ys [expr {$cy + $face * $w / 4.0}]
+        set bar 0.3
     } else {
-        set yd [expr {$cy - $face * 0.05}]
-        set ys $yd
+        set yd $cy
+        set ys $cy
+        set bar 0.2
     }
     set x1 [expr {$cx + $bx1}]; set x2 [expr {$cx + $bx2}]
     set xd [expr {$x1 - 0.6}]; set xb [expr {$x1 - 1.2}]
     set xs [expr {$x2 + 0.6}]; set xg [expr {$x2 + 1.2}]
 
     foreach v $dx { sdvia $v $yd }
-    hstrap m2 $xd [lindex $dx end] $yd
+    # straps run 0.05 um past the end stripes for Via1's Metal2 endcap (M2.c1)
+    set cap [expr {0.15 - $bar / 2}]
+    hstrap m2 $xd [expr {[lindex $dx end] + $cap}] $yd $bar
     riser $nd $xd $yd
     foreach v $sx { sdvia $v $ys }
-    hstrap m2 [lindex $sx 0] $xs $ys
+    hstrap m2 [expr {[lindex $sx 0] - $cap}] $xs $ys $bar
     riser $ns $xs $ys
-    hstrap m2 [lindex $gx 0] $xg $gy
+    hstrap m2 [lindex $gx 0] $xg $gy 0.29
+    # the far gate row's pads alone are under Metal2's minimum area
+    hstrap m2 [expr {[lindex $gx 0] - 0.15}] [expr {[lindex $gx end] + 0.15}] [expr {2 * $cy - $gy}] 0.29
     riser $ng $xg $gy
 
-    # body tie on the ring side away from the channel
-    set yb [expr {$row eq "A" ? $cy + $by1 : $cy + $by2}]
+    # body tie: a Metal1 tab out of the ring side away from the channel
+    set yr [expr {$row eq "A" ? $cy + $by1 : $cy + $by2}]
+    set yb [expr {$yr - $face * 0.5}]
     set xv [expr {$x1 + 0.4}]
-    rect via1 [expr {$xv - 0.1}] [expr {$yb - 0.1}] [expr {$xv + 0.1}] [expr {$yb + 0.1}]
-    rect m1 [expr {$xv - 0.15}] [expr {$yb - 0.105}] [expr {$xv + 0.15}] [expr {$yb + 0.105}]
+    rect m1 [expr {$xv - 0.25}] [expr {min($yr, $yb - $face * 0.15)}] [expr {$xv + 0.25}] [expr {max($yr, $yb - $face * 0.15)}]
+    via 1 $xv $yb square
     hstrap m2 $xb $xv $yb
     riser $nb $xb $yb
     return [expr {$xg + $gap_device - 1.5}]
@@ -311,8 +323,8 @@ proc mim {inst size nets x} {
     # bottom plate: Metal5 tab, via4 and via3 onto a riser
     set xb [expr {$cx - $half / 2}]
     rect m5 [expr {$xb - 0.5}] [expr {$yb - $drop + 0.5}] [expr {$xb + 0.5}] [expr {$yb + 0.5}]
-    via 4 $xb [expr {$yb - $drop + 1.0}]
-    via 3 $xb [expr {$yb - $drop + 1.0}]
+    via 4 $xb [expr {$yb - $drop + 1.0}] square
+    via 3 $xb [expr {$yb - $drop + 1.0}] square
     riser $nbot $xb [expr {$yb - $drop + 1.0}] m3
 
     # top plate: TopMetal1 tab past the plate, TopVia1 to a Metal5 pad
@@ -321,8 +333,8 @@ proc mim {inst size nets x} {
     rect m6 [expr {$xt - 1.0}] [expr {$ypad - 0.8}] [expr {$xt + 1.0}] [expr {$cy + $half - 1.0}]
     rect m5 [expr {$xt - 0.6}] [expr {$ypad - 1.1}] [expr {$xt + 0.6}] [expr {$ypad + 0.6}]
     rect via5 [expr {$xt - 0.31}] [expr {$ypad - 0.31}] [expr {$xt + 0.31}] [expr {$ypad + 0.31}]
-    via 4 $xt [expr {$ypad - 0.6}]
-    via 3 $xt [expr {$ypad - 0.6}]
+    via 4 $xt [expr {$ypad - 0.6}] square
+    via 3 $xt [expr {$ypad - 0.6}] square
     riser $ntop $xt [expr {$ypad - 0.6}] m3
     return [expr {$cx + $bx2 + $gap_device}]
 }
@@ -499,7 +511,7 @@ dict for {net list} $risers {
         lassign $r rx ry from
         if {$from eq "m2"} { via 2 $rx $ry }
         vstrap m3 $rx $ry $yt
-        via 3 $rx $yt
+        via 3 $rx $yt vh
         lappend xs $rx
     }
     set xs [lsort -real $xs]
@@ -513,7 +525,7 @@ foreach net $split_nets {
         set xs [lmap r [dict get $risers $name] { lindex $r 0 }]
         set yt [track_y $name]
         hstrap m4 $xj [tcl::mathfunc::min {*}$xs] $yt [dict get $track_w $name]
-        via 3 $xj $yt
+        via 3 $xj $yt vh
     }
     vstrap m3 $xj [track_y $net] [track_y ${net}_A]
 }
