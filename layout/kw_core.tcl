@@ -44,14 +44,19 @@ proc rect {layer x1 y1 x2 y2} {
 
 # Via cuts as Magic contact areas. The metal below is drawn long in x and the
 # metal above long in y (or both square), so that pads meet Mx.d's 0.144 um2
-# without closing the 0.3 um gaps between risers.
+# without closing the 0.3 um gaps between risers. A via on a strap end leaves
+# the area to the strap.
 proc via {level x y {shape hv}} {
     set h 0.1
     set layers [list m1 m2 m3 m4 m5]
     set below [lindex $layers [expr {$level - 1}]]
     set above [lindex $layers $level]
-    lassign [expr {$shape eq "hv" ? {0.25 0.15 0.15 0.25} : {0.15 0.25 0.25 0.15}}] bx by ax ay
-    if {$shape eq "square"} { lassign {0.25 0.25 0.25 0.25} bx by ax ay }
+    switch $shape {
+        hv { lassign {0.25 0.15 0.15 0.25} bx by ax ay }
+        vh { lassign {0.15 0.25 0.25 0.15} bx by ax ay }
+        square { lassign {0.25 0.25 0.25 0.25} bx by ax ay }
+        strap { lassign {0.15 0.15 0.15 0.25} bx by ax ay }
+    }
     rect $below [expr {$x - $bx}] [expr {$y - $by}] [expr {$x + $bx}] [expr {$y + $by}]
     rect $above [expr {$x - $ax}] [expr {$y - $ay}] [expr {$x + $ax}] [expr {$y + $ay}]
     rect via$level [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
@@ -156,8 +161,12 @@ proc track_y {net} { global track_at channel_top; return [expr {$channel_top + [
 proc mos {inst type w l nf nets row x} {
     global gap_device row_y
     set face [expr {$row eq "A" ? 1 : -1}]
-    # gate contacts on both ends: with one row the ring comes too close for pSD.i and pSD.j
-    set params [list w $w l $l nf $nf guard 1 viasrc 0 viadrn 0 viagate 100 topc 1 botc 1]
+    # Gate contacts on both ends, as one row brings the ring too close for pSD.i
+    # and pSD.j. Fingers under 1.6 um leave no room for a Metal2 strap between
+    # the kit's two rows of gate pads, so there the gate via is our own, 0.2 um
+    # high, on the row that faces the channel.
+    set small [expr {$w < 1.6}]
+    set params [list w $w l $l nf $nf guard 1 viasrc 0 viadrn 0 viagate [expr {$small ? 0 : 100}] topc 1 botc 1]
     set cell [kitcell $type $params]
     lassign [cellbbox $cell] bx1 by1 bx2 by2
     set cx [expr {$x + 1.5 - $bx1}]
@@ -210,9 +219,19 @@ proc mos {inst type w l nf nets row x} {
     foreach v $sx { sdvia $v $ys }
     hstrap m2 [expr {[lindex $sx 0] - $cap}] $xs $ys $bar
     riser $ns $xs $ys
-    hstrap m2 [lindex $gx 0] $xg $gy 0.29
-    # the far gate row's pads alone are under Metal2's minimum area
-    hstrap m2 [expr {[lindex $gx 0] - 0.15}] [expr {[lindex $gx end] + 0.15}] [expr {2 * $cy - $gy}] 0.29
+    if {$small} {
+        set gfar [expr {2 * $cy - $gy}]
+        foreach v $gx {
+            rect via1 [expr {$v - 0.1}] [expr {$gy - 0.1}] [expr {$v + 0.1}] [expr {$gy + 0.1}]
+            rect m1 [expr {$v - 0.23}] [expr {$gy - 0.105}] [expr {$v + 0.23}] [expr {$gy + 0.105}]
+            rect m1 [expr {$v - 0.23}] [expr {$gfar - 0.105}] [expr {$v + 0.23}] [expr {$gfar + 0.105}]
+        }
+        hstrap m2 [expr {[lindex $gx 0] - 0.05}] $xg $gy 0.2
+    } else {
+        hstrap m2 [lindex $gx 0] $xg $gy 0.29
+        # the far gate row's pads alone are under Metal2's minimum area
+        hstrap m2 [expr {[lindex $gx 0] - 0.15}] [expr {[lindex $gx end] + 0.15}] [expr {2 * $cy - $gy}] 0.29
+    }
     riser $ng $xg $gy
 
     # body tie: a Metal1 tab out of the ring side away from the channel
@@ -260,6 +279,7 @@ proc res {inst w l nseg nets row x {pitch 0}} {
         }
     }
     lassign $nets na nb
+    hstrap m2 [expr {$cx - 0.3}] [expr {$cx + 0.3}] [expr {$cy + $near}] 0.4
     riser $na $cx [expr {$cy + $near}]
     set xl [expr {$cx + ($nseg - 1) * $pitch}]
     if {$nseg % 2} {
@@ -270,6 +290,7 @@ proc res {inst w l nseg nets row x {pitch 0}} {
         riser $nb $xr $y
         return [expr {$xr + $gap_device - 1.5}]
     }
+    hstrap m2 [expr {$xl - 0.3}] [expr {$xl + 0.3}] [expr {$cy + $near}] 0.4
     riser $nb $xl [expr {$cy + $near}]
     return [expr {$xl + $bx2 + $gap_device}]
 }
@@ -295,6 +316,7 @@ proc resarray {inst w l units row x} {
         set xk [expr {$cx + $k * $pitch}]
         place $cell ${inst}_$name $xk $cy
         lassign $nets na nb
+        hstrap m2 [expr {$xk - 0.3}] [expr {$xk + 0.3}] [expr {$cy + $near}] 0.4
         riser $na $xk [expr {$cy + $near}]
         set xr [expr {$xk + $bx2 + 0.6}]
         hstrap m2 $xk $xr [expr {$cy + $far}] 0.4
@@ -509,7 +531,7 @@ dict for {net list} $risers {
     set xs {}
     foreach r $list {
         lassign $r rx ry from
-        if {$from eq "m2"} { via 2 $rx $ry }
+        if {$from eq "m2"} { via 2 $rx $ry strap }
         vstrap m3 $rx $ry $yt
         via 3 $rx $yt vh
         lappend xs $rx
