@@ -110,21 +110,3 @@ C {sg13g2_pr/rppd.sym} 800 440 0 0 {name=RIB w=1e-6 l=15.2e-6 model=rppd body=VS
 C {lab_pin.sym} 800 410 0 1 {name=l122 lab=DB}
 C {lab_pin.sym} 800 470 0 1 {name=l123 lab=OUTB}
 T {matched to RIA} 820 430 0 0 0.2 0.2 {}
-
-T {Wire estimates} 0 360 0 0 0.3 0.3 {}
-C {capa.sym} 0 440 0 0 {name=CwA m=1 value=15f}
-C {lab_pin.sym} 0 410 0 1 {name=l97 lab=OUTA}
-C {lab_pin.sym} 0 470 0 1 {name=l98 lab=VSS}
-T {wire estimate, 100 um strap to the baseband} 20 430 0 0 0.2 0.2 {}
-C {capa.sym} 150 440 0 0 {name=CwB m=1 value=15f}
-C {lab_pin.sym} 150 410 0 1 {name=l99 lab=OUTB}
-C {lab_pin.sym} 150 470 0 1 {name=l100 lab=VSS}
-T {wire estimate, 100 um strap to the baseband} 170 430 0 0 0.2 0.2 {}
-C {capa.sym} 300 440 0 0 {name=CwRF m=1 value=20f}
-C {lab_pin.sym} 300 410 0 1 {name=l101 lab=RF}
-C {lab_pin.sym} 300 470 0 1 {name=l102 lab=VSS}
-T {wire estimate, RF feed to both coupling caps} 320 430 0 0 0.2 0.2 {}
-C {capa.sym} 450 440 0 0 {name=CwT m=1 value=10f}
-C {lab_pin.sym} 450 410 0 1 {name=l103 lab=TAIL}
-C {lab_pin.sym} 450 470 0 1 {name=l104 lab=VSS}
-T {wire estimate, tail strap} 470 430 0 0 0.2 0.2 {}
