@@ -22,8 +22,8 @@ set tracks {
 set split_nets {VSS}
 set track_pitch 0.7
 set track_width 0.3
-set wide_nets {VDD VSS}
-set wide_width 1.0
+# supplies and the tuned devices' drains and sources get wide tracks
+set wide_tracks {VDD 1.0 VSS 1.0 VSS_A 1.0 SA 1.5 SB 1.5 SR 1.5 DA 1.5 DB 1.5 DMR 1.5}
 
 # Row A gates face the channel from below, row B gates from above
 set gap_device 3.2
@@ -129,21 +129,22 @@ proc place {name inst x y} {
 
 set risers [dict create]
 set row_y [dict create]
+set paths [dict create]
 
 # A riser climbs from a strap end (Metal2 via2, or a Metal3 pad) to its net's track
-proc riser {net x y {from m2}} {
+proc riser {net x y {from m2} {tag ""}} {
     global risers tracks split_nets
     if {$y < 0 && [lsearch -exact $split_nets $net] >= 0} { set net ${net}_A }
     if {[lsearch -exact $tracks $net] < 0} { error "net $net has no track" }
-    dict lappend risers $net [list $x $y $from]
+    dict lappend risers $net [list $x $y $from $tag]
 }
 
 # Track centres from the top of the channel down; wide tracks take more room
 proc track_plan {} {
-    global tracks track_pitch track_width wide_nets wide_width track_at track_w channel_height
+    global tracks track_pitch track_width wide_tracks track_at track_w channel_height
     set y -1.0
     foreach net $tracks {
-        set w [expr {[lsearch -exact $wide_nets $net] >= 0 ? $wide_width : $track_width}]
+        set w [expr {[dict exists $wide_tracks $net] ? [dict get $wide_tracks $net] : $track_width}]
         set y [expr {$y - $w / 2}]
         dict set track_at $net $y
         dict set track_w $net $w
@@ -215,10 +216,10 @@ proc mos {inst type w l nf nets row x} {
     # straps run 0.05 um past the end stripes for Via1's Metal2 endcap (M2.c1)
     set cap [expr {0.15 - $bar / 2}]
     hstrap m2 $xd [expr {[lindex $dx end] + $cap}] $yd $bar
-    riser $nd $xd $yd
+    riser $nd $xd $yd m2 "$inst D"
     foreach v $sx { sdvia $v $ys }
     hstrap m2 [expr {[lindex $sx 0] - $cap}] $xs $ys $bar
-    riser $ns $xs $ys
+    riser $ns $xs $ys m2 "$inst S"
     if {$small} {
         set gfar [expr {2 * $cy - $gy}]
         foreach v $gx {
@@ -232,7 +233,7 @@ proc mos {inst type w l nf nets row x} {
         # the far gate row's pads alone are under Metal2's minimum area
         hstrap m2 [expr {[lindex $gx 0] - 0.15}] [expr {[lindex $gx end] + 0.15}] [expr {2 * $cy - $gy}] 0.29
     }
-    riser $ng $xg $gy
+    riser $ng $xg $gy m2 "$inst G"
 
     # body tie: a Metal1 tab out of the ring side away from the channel
     set yr [expr {$row eq "A" ? $cy + $by1 : $cy + $by2}]
@@ -241,7 +242,12 @@ proc mos {inst type w l nf nets row x} {
     rect m1 [expr {$xv - 0.25}] [expr {min($yr, $yb - $face * 0.15)}] [expr {$xv + 0.25}] [expr {max($yr, $yb - $face * 0.15)}]
     via 1 $xv $yb square
     hstrap m2 $xb $xv $yb
-    riser $nb $xb $yb
+    riser $nb $xb $yb m2 "$inst B"
+
+    # kept for the series resistance of the tuned units
+    global paths
+    dict set paths $inst [dict create w $w cy $cy \
+        D [list $nd [lindex $dx end] $yd $xd] S [list $ns [lindex $sx 0] $ys $xs]]
     return [expr {$xg + $gap_device - 1.5}]
 }
 
@@ -317,10 +323,10 @@ proc resarray {inst w l units row x} {
         place $cell ${inst}_$name $xk $cy
         lassign $nets na nb
         hstrap m2 [expr {$xk - 0.3}] [expr {$xk + 0.3}] [expr {$cy + $near}] 0.4
-        riser $na $xk [expr {$cy + $near}]
+        riser $na $xk [expr {$cy + $near}] m2 "${inst}_$name A"
         set xr [expr {$xk + $bx2 + 0.6}]
         hstrap m2 $xk $xr [expr {$cy + $far}] 0.4
-        riser $nb $xr [expr {$cy + $far}]
+        riser $nb $xr [expr {$cy + $far}] m2 "${inst}_$name B"
         incr k
     }
     return [expr {$cx + ($k - 1) * $pitch + $bx2 + 0.6 + $gap_device}]
@@ -555,6 +561,7 @@ foreach net $split_nets {
 # ---------------------------------------------------------------- ports
 
 set ports {RF OUTA OUTB VGO VG PGO PG V VREF IBLNA IBBB SR SA SB R1N EN VDD VSS}
+set port_x [dict create]
 set index 1
 foreach net $ports {
     set xs [lsort -real [lmap r [dict get $risers $net] { lindex $r 0 }]]
@@ -563,8 +570,103 @@ foreach net $ports {
     box values [um $px] [um $py] [um $px] [um $py]
     label $net c m4
     port make $index
+    dict set port_x $net $px
     incr index
 }
+
+# ---------------------------------------------------------------- series resistance
+
+# Typical figures of the kit's Magic extraction rules, default variant, which
+# gives them "from trtc.cor" ($PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech):
+# Metal1 110 mohm/sq, Metal2 to Metal4 88 mohm/sq, a diffusion contact 17 ohm,
+# a Via1, Via2 or Via3 cut 9 ohm.
+set rho_m1 0.110
+set rho_mx 0.088
+set r_contact 17.0
+set r_via 9.0
+# Cnt.a 0.16 um contacts at Cnt.b 0.18 um, Cnt.c 0.07 um inside Activ; Metal1 0.05 um over them
+set contact_pitch 0.34
+set stripe_width 0.26
+
+# One unit's own path: stripe contacts, Metal1 stripe to the via, Via1, Metal2
+# strap, Via2, Metal3 riser, Via3 onto the track. The stripe collects its
+# current evenly along w, so its share is rho (a^3 + b^3) / (3 w^2) / width.
+proc unit_path {inst side} {
+    global paths rho_m1 rho_mx r_contact r_via contact_pitch stripe_width
+    set p [dict get $paths $inst]
+    set w [dict get $p w]
+    lassign [dict get $p $side] net xstripe yvia xriser
+    set contacts [expr {int(floor(($w - 0.14 - 0.16) / $contact_pitch)) + 1}]
+    set d [expr {abs($yvia - [dict get $p cy])}]
+    set a [expr {$w / 2 + $d}]
+    set b [expr {$w / 2 - $d}]
+    set r [expr {$r_contact / $contacts}]
+    set r [expr {$r + $rho_m1 * ($a ** 3 + $b ** 3) / (3 * $w ** 2) / $stripe_width}]
+    set r [expr {$r + 3 * $r_via}]
+    set r [expr {$r + $rho_mx * abs($xriser - $xstripe) / 0.3}]
+    set r [expr {$r + $rho_mx * abs([track_y $net] - $yvia) / 0.3}]
+    return $r
+}
+
+# Voltages along a track for currents injected at points on it (x, injection),
+# relative to the leftmost point, for one unit of current a unit
+proc track_drops {net points} {
+    global rho_mx track_w
+    set points [lsort -real -index 0 $points]
+    set v 0.0
+    set passing 0.0
+    set last [lindex $points 0 0]
+    set result {}
+    foreach point $points {
+        lassign $point x injection
+        set v [expr {$v - $passing * $rho_mx * ($x - $last) / [dict get $track_w $net]}]
+        lappend result $x $v
+        set passing [expr {$passing + $injection}]
+        set last $x
+    }
+    return $result
+}
+
+proc riser_x {net tag} {
+    global risers
+    foreach r [dict get $risers $net] { if {[lindex $r 3] eq $tag} { return [lindex $r 0] } }
+    error "no riser $tag on $net"
+}
+
+# Group resistance: the mean drop of the units over their total current
+proc group_series {prefix side sense feeds} {
+    global paths
+    set units [lsort [lmap k [dict keys $paths] { expr {[string match ${prefix}_* $k] ? $k : [continue]} }]]
+    set n [llength $units]
+    set net [lindex [dict get $paths [lindex $units 0] $side] 0]
+    set points {}
+    foreach u $units { lappend points [list [riser_x $net "$u $side"] [expr {$side eq "S" ? 1.0 : -1.0}]] }
+    foreach f $feeds { lappend points [list $f [expr {-($side eq "S" ? 1.0 : -1.0) * $n / [llength $feeds]}]] }
+    lappend points [list $sense 0.0]
+    set v [track_drops $net $points]
+    set total 0.0
+    foreach u $units {
+        set x [riser_x $net "$u $side"]
+        set track [expr {$side eq "S" ? [dict get $v $x] - [dict get $v $sense] : [dict get $v $sense] - [dict get $v $x]}]
+        set total [expr {$total + [unit_path $u $side] + $track}]
+    }
+    return [expr {$total / $n / $n}]
+}
+
+# sources end at their port labels; drains are read at A2's input and at the isolation resistors
+set sr [group_series MR S [dict get $port_x SR] {}]
+set sa [group_series MLA S [dict get $port_x SA] {}]
+set sb [group_series MLB S [dict get $port_x SB] {}]
+set dr [group_series MR D [riser_x DMR "a2_M2 G"] [list [riser_x DMR "MXR D"]]]
+set da [group_series MLA D [riser_x DA "RI_A A"] [list [riser_x DA "MPA_0 D"] [riser_x DA "MPA_1 D"]]]
+set db [group_series MLB D [riser_x DB "RI_B A"] [list [riser_x DB "MPB_0 D"] [riser_x DB "MPB_1 D"]]]
+
+set f [open [file join [file dirname $out_dir] kw_core_series.spice] w]
+puts $f "* generated by layout/kw_core.tcl: strap, contact and via resistance of MR, MLA and MLB (typical)"
+puts $f [format ".param rsr_series=%.3f rsa_series=%.3f rsb_series=%.3f" $sr $sa $sb]
+puts $f [format ".param rdr_series=%.3f rda_series=%.3f rdb_series=%.3f" $dr $da $db]
+close $f
+puts [format "series ohm: MR source %.3f drain %.3f, MLA source %.3f drain %.3f, MLB source %.3f drain %.3f" $sr $dr $sa $da $sb $db]
 
 save kw_core
 gds write kw_core.gds
