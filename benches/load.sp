@@ -1,8 +1,11 @@
 * load: tuned loads MLA and MLB against V*R1/VREF
 .include $ROOT/spice/kw_board.spice
+.include $ROOT/build/kw_core_series.spice
 .csparam vbench={v_host}
 .csparam vrefbench={vref_host}
 .csparam units=8
+.csparam rda={rda_series}
+.csparam rdb={rdb_series}
 
 * supplies and references
 vdd vdd 0 {vdd}
@@ -10,10 +13,15 @@ ven enin 0 {vdd}
 ren enin en 100
 xrefs v vref kw_refs
 
-* current probes at the tuned sources and R1
-vsr sr 0 0
-vsa sa 0 0
-vsb sb 0 0
+* current probes at the tuned sources and R1, each behind the drawn strap and via
+* resistance of its path; MR's drain path joins its source resistor, as A2 reads
+* DMR at its own input and the current is the same
+vsr srp 0 0
+rsr sr srp {rsr_series + rdr_series}
+vsa sap 0 0
+rsa sa sap {rsa_series}
+vsb sbp 0 0
+rsb sb sbp {rsb_series}
 vr1 r1n 0 0
 
 * kw_core alone, quiet RF, its bias outputs into diodes as in the preamp and the baseband
@@ -27,8 +35,9 @@ set num_threads=1
 op
 let r1 = v(xcore.r1p)/i(vr1)
 let target = vbench*r1/vrefbench/units
-let ra = v(outa)/i(vsa)
-let rb = v(outb)/i(vsb)
+* OUTA and OUTB read the drains at the isolation resistors: add the drain paths
+let ra = v(outa)/i(vsa) + rda
+let rb = v(outb)/i(vsb) + rdb
 let erra = 100*abs(ra/target - 1)
 let errb = 100*abs(rb/target - 1)
 let error_pct = erra
