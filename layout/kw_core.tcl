@@ -12,10 +12,14 @@ snap internal
 # Channel tracks, top (next to row B) to bottom (next to row A): nets of row B
 # alone, nets of both rows, nets of row A alone. Risers of the two rows then
 # overlap in height only on the shared tracks. VSS has a track for each row,
-# joined at the left end of the channel.
+# joined at the left end of the channel. The tuned devices' drains and sources
+# come first, so that their risers are short and of nearly one length; DMR
+# joins them although MXR and A2 reach it from row A.
+# DAK, DBK and DMRK carry no current: they take OUTA's, OUTB's and A2's reading
+# of the drains from the middle of the array (Kelvin taps).
 set tracks {
-    SA SB SR DA DB GLA GLB VSS SPA SPB GA GB RF OUTA OUTB
-    DMR VG TAIL a1_X a1_CZ a2_X a2_CZ
+    SA SB SR DA DB DMR DAK DBK DMRK GLA GLB VSS SPA SPB GA GB RF OUTA OUTB
+    VG TAIL a1_X a1_CZ a2_X a2_CZ
     VSS_A V a2_CSRC a2_D1 VGO a1_CSRC a1_D1 PGO VREF R1P R1N X0 SX0 XR SXR
     PB NB ENB EN NBB IBLNA IBBB PG VDD
 }
@@ -24,6 +28,7 @@ set track_pitch 0.7
 set track_width 0.3
 # supplies and the tuned devices' drains and sources get wide tracks
 set wide_tracks {VDD 1.0 VSS 1.0 VSS_A 1.0 SA 1.5 SB 1.5 SR 1.5 DA 1.5 DB 1.5 DMR 1.5}
+set kelvin {DA DAK DB DBK DMR DMRK}
 
 # Row A gates face the channel from below, row B gates from above
 set gap_device 3.2
@@ -380,7 +385,7 @@ dict set row_y B [expr {$channel_top + $channel_margin}]
 # ---------------------------------------------------------------- row A: A1, A2
 
 foreach amp {a1 a2} {
-    if {$amp eq "a1"} { lassign {R1P VREF PGO} inp inn out } else { lassign {DMR V VGO} inp inn out }
+    if {$amp eq "a1"} { lassign {R1P VREF PGO} inp inn out } else { lassign {DMRK V VGO} inp inn out }
     if {![info exists x]} { set x 0.0 }
     set x [mos ${amp}_MT sg13_lv_pmos 2 1 2 [list ${amp}_CSRC PB VDD VDD] A $x]
     set x [mos ${amp}_M1 sg13_lv_pmos 4 2 4 [list ${amp}_D1 $inn ${amp}_CSRC VDD] A $x]
@@ -464,6 +469,7 @@ set ml_units 8
 set array_dummies 1
 # half of the common-centroid row (A: MLA, B: MLB, R: MR); the other half mirrors it
 set array_half_pattern {A B A B R B A B A R}
+set array_middle_gap 1.6
 set rs_w 2
 set rs_l 2.2
 set rp_w 0.5
@@ -476,7 +482,7 @@ set cc_size 36
 
 proc row_b {x0} {
     global pair_w pair_l pair_fingers unit_w unit_l mr_units ml_units array_dummies array_half_pattern
-    global rs_w rs_l rp_w rp_l ri_w ri_l cp_size cg_size cc_size
+    global rs_w rs_l rp_w rp_l ri_w ri_l cp_size cg_size cc_size array_middle_gap kelvin
     set x $x0
     set x [mim a1_CC $cc_size {a1_X a1_CZ} $x]
     set x [mim a2_CC $cc_size {a2_X a2_CZ} $x]
@@ -499,15 +505,28 @@ proc row_b {x0} {
     set unit_nets [dict create R {DMR VG SR VSS} A {DA GLA SA VSS} B {DB GLB SB VSS} D {VSS VSS VSS VSS}]
     set order [concat [lrepeat $array_dummies D] $pattern [lrepeat $array_dummies D]]
     set count [dict create R 0 A 0 B 0 D 0]
+    set middle [expr {[llength $order] / 2}]
+    set index 0
     foreach unit $order {
+        if {$index == $middle} {
+            # Kelvin taps between the two middle units, in a gap kept free of risers
+            set xc [expr {$x + $array_middle_gap / 2 - 0.2}]
+            set k -1
+            foreach {net tap} $kelvin {
+                riser $tap [expr {$xc + 0.6 * $k}] [track_y $net] m4 kelvin
+                incr k
+            }
+            set x [expr {$x + $array_middle_gap}]
+        }
         set name [dict get {R MR A MLA B MLB D MD} $unit]_[dict get $count $unit]
         dict incr count $unit
         set x [mos $name sg13_lv_nmos $unit_w $unit_l 1 [dict get $unit_nets $unit] B $x]
+        incr index
     }
     if {[dict get $count R] != $mr_units || [dict get $count A] != $ml_units} { error "array pattern does not hold the unit counts" }
 
     set x [resarray RG $rp_w $rp_l {PA {GA VSS} PB {GB VSS} GA {VG GLA} GB {VG GLB}} B $x]
-    set x [resarray RI $ri_w $ri_l {A {DA OUTA} B {DB OUTB}} B $x]
+    set x [resarray RI $ri_w $ri_l {A {DAK OUTA} B {DBK OUTB}} B $x]
     set x [mim CGA $cg_size {RF GLA} $x]
     set x [mim CGB $cg_size {VSS GLB} $x]
     return $x
@@ -538,6 +557,7 @@ dict for {net list} $risers {
     foreach r $list {
         lassign $r rx ry from
         if {$from eq "m2"} { via 2 $rx $ry strap }
+        if {$from eq "m4"} { via 3 $rx $ry vh }
         vstrap m3 $rx $ry $yt
         via 3 $rx $yt vh
         lappend xs $rx
@@ -653,13 +673,13 @@ proc group_series {prefix side sense feeds} {
     return [expr {$total / $n / $n}]
 }
 
-# sources end at their port labels; drains are read at A2's input and at the isolation resistors
+# sources end at their port labels; drains are read at the Kelvin taps
 set sr [group_series MR S [dict get $port_x SR] {}]
 set sa [group_series MLA S [dict get $port_x SA] {}]
 set sb [group_series MLB S [dict get $port_x SB] {}]
-set dr [group_series MR D [riser_x DMR "a2_M2 G"] [list [riser_x DMR "MXR D"]]]
-set da [group_series MLA D [riser_x DA "RI_A A"] [list [riser_x DA "MPA_0 D"] [riser_x DA "MPA_1 D"]]]
-set db [group_series MLB D [riser_x DB "RI_B A"] [list [riser_x DB "MPB_0 D"] [riser_x DB "MPB_1 D"]]]
+set dr [group_series MR D [riser_x DMRK kelvin] [list [riser_x DMR "MXR D"]]]
+set da [group_series MLA D [riser_x DAK kelvin] [list [riser_x DA "MPA_0 D"] [riser_x DA "MPA_1 D"]]]
+set db [group_series MLB D [riser_x DBK kelvin] [list [riser_x DB "MPB_0 D"] [riser_x DB "MPB_1 D"]]]
 
 set f [open [file join [file dirname $out_dir] kw_core_series.spice] w]
 puts $f "* generated by layout/kw_core.tcl: strap, contact and via resistance of MR, MLA and MLB (typical)"
