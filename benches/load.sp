@@ -14,10 +14,9 @@ ren enin en 100
 xrefs v vref kw_refs
 
 * current probes at the tuned sources and R1, each behind the drawn strap and via
-* resistance of its path; MR's drain path joins its source resistor, as A2 reads
-* DMR at its own input and the current is the same
+* resistance of its source path
 vsr srp 0 0
-rsr sr srp {rsr_series + rdr_series}
+rsr sr srp {rsr_series}
 vsa sap 0 0
 rsa sa sap {rsa_series}
 vsb sbp 0 0
@@ -28,7 +27,10 @@ vr1 r1n 0 0
 rrf rf 0 1k
 xdl iblna iblna 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 xdb ibbb ibbb vdd vdd sg13_lv_pmos w=16u l=1u ng=2 m=1
-xcore rf outa outb vg vg pg pg v vref iblna ibbb sr sa sb r1n en vdd 0 kw_core
+* MR's drain path drops rdr_series*I(MR) between its drains and A2's Kelvin tap, where
+* A2 holds V: A2 is given V less that drop
+hdr v vcore vsr {rdr_series}
+xcore rf outa outb vg vg pg pg vcore vref iblna ibbb sr sa sb r1n en vdd 0 kw_core
 
 .control
 set num_threads=1
