@@ -33,46 +33,59 @@ def add_extblock(layout, top):
 
 
 def tie_distance(layout, top):
-    """Largest distance from N+ active outside NWell to the nearest substrate tie."""
+    """Largest distance from N+ active outside NWell to the nearest substrate tie, to 0.01 um."""
     dbu = layout.dbu
     activ = region(layout, top, ACTIV)
     psd = region(layout, top, PSD)
     nwell = region(layout, top, NWELL)
     nplus = (activ - psd - nwell).merged()
     ties = ((activ & psd) - nwell).merged()
-    worst = 0.0
-    step = int(round(1.0 / dbu))
-    for poly in nplus.each():
-        box = poly.bbox()
-        points = [(x, y) for x in range(box.left, box.right + 1, step) for y in range(box.bottom, box.top + 1, step)]
-        points += [(box.left, box.bottom), (box.right, box.top), (box.left, box.top), (box.right, box.bottom)]
-        for x, y in points:
-            for reach in range(1, 41):
-                probe = db.Region(db.Box(x - reach * step // 2, y - reach * step // 2, x + reach * step // 2, y + reach * step // 2))
-                if not (ties & probe).is_empty():
-                    worst = max(worst, reach * 0.5 * dbu * step * 2 ** 0.5)
-                    break
-            else:
-                worst = max(worst, 20.0 * 2 ** 0.5 + 0.001)
-    return worst
+    low, high = 0, int(round(40.0 / dbu))
+    while high - low > int(round(0.01 / dbu)):
+        reach = (low + high) // 2
+        if (nplus - ties.sized(reach)).is_empty():
+            high = reach
+        else:
+            low = reach
+    return high * dbu
+
+
+# width above which a line is wide, and the parallel run the rule asks for
+WIDE = {"Metal1": (0.3, 1.0), "Metal2": (0.39, 0.0), "Metal3": (0.39, 0.0), "Metal4": (0.39, 0.0),
+        "Metal5": (0.39, 0.0), "TopMetal1": (5.0, 50.0), "TopMetal2": (5.0, 50.0)}
+
+
+def parallel_run(a, b):
+    """Length over which two Manhattan edges face each other (0 if they are not parallel)."""
+    if a.dy() == 0 and b.dy() == 0:
+        low, high = max(min(a.x1, a.x2), min(b.x1, b.x2)), min(max(a.x1, a.x2), max(b.x1, b.x2))
+    elif a.dx() == 0 and b.dx() == 0:
+        low, high = max(min(a.y1, a.y2), min(b.y1, b.y2)), min(max(a.y1, a.y2), max(b.y1, b.y2))
+    else:
+        return 0
+    return max(high - low, 0)
 
 
 def wide_space(layout, top):
-    """Smallest space from a wide line to any other metal on its layer, per layer."""
+    """Smallest space from a wide line to other metal of its layer, over the rule's run, per layer."""
     dbu = layout.dbu
     result = {}
     for name, spec in METALS.items():
+        threshold, run = WIDE[name]
         metal = region(layout, top, spec).merged()
-        if metal.is_empty():
-            continue
-        limit = 0.3 if name == "Metal1" else 0.39
-        wide = metal - metal.sized(-int(round(limit / 2 / dbu))).sized(int(round(limit / 2 / dbu)))
-        wide = metal.sized(-int(round(limit / 2 / dbu) + 1)).sized(int(round(limit / 2 / dbu) + 1)).merged()
+        half = int(round(threshold / 2 / dbu)) + 1
+        wide = metal.sized(-half).sized(half) & metal
         if wide.is_empty():
             continue
-        pairs = wide.separation_check(metal - metal.interacting(wide), int(round(2.0 / dbu)))
-        if pairs.count():
-            result[name] = min(pair.distance() for pair in pairs.each()) * dbu
+        zone = wide.sized(int(round(0.01 / dbu)))
+        pairs = metal.space_check(int(round(2.0 / dbu)))
+        spaces = []
+        for pair in pairs.each():
+            for near, far in ((pair.first, pair.second), (pair.second, pair.first)):
+                for part in db.Edges([near]).inside_part(zone).each():
+                    if parallel_run(part, far) * dbu >= run:
+                        spaces.append(pair.distance() * dbu)
+        result[name] = min(spaces) if spaces else None
     return result
 
 
@@ -85,8 +98,11 @@ def main():
     layout.write(path)
     print(f"rppd given EXTBlock = {resistors}")
     print(f"largest tie distance um = {tie_distance(layout, top):.2f}")
-    for name, space in sorted(wide_space(layout, top).items()):
-        print(f"smallest wide-line space {name} um = {space:.3f}")
+    for name, space in wide_space(layout, top).items():
+        if space is None:
+            print(f"note: no {name} wide line has a neighbour within 2 um over its rule's run")
+        else:
+            print(f"smallest wide-line space {name} um = {space:.3f}")
 
 
 if __name__ == "__main__":
