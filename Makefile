@@ -39,6 +39,11 @@ PYTHON_EXE ?= python3
 
 layout: build/layout/kw_core.gds
 
+# the load bench reads the drawn core's series resistance on the schematic too
+netlists: build/kw_core_series.spice
+build/kw_core_series.spice: build/layout/kw_core.gds
+	@test -f $@ || { rm -f $<; $(MAKE) --no-print-directory $<; }
+
 build/layout/kw_core.gds: layout/kw_core.tcl layout/kw_core_gds.py
 	rm -rf build/layout && mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/kw_core.tcl >build/layout/magic.log 2>&1 \
