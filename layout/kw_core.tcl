@@ -412,7 +412,7 @@ set x [mos MNVG sg13_lv_nmos 0.5 0.13 1 {VG ENB VSS VSS} A $x]
 # R1: segments in series between a dummy at each end
 set r1_w 2
 set r1_l 77
-set r1_segments 7
+set r1_segments 3
 set x [resarray R1D 2 [expr {$r1_l / double($r1_segments)}] {L {VSS VSS}} A $x]
 set x [res R1 $r1_w $r1_l $r1_segments {R1P R1N} A $x]
 set x [resarray R1D 2 [expr {$r1_l / double($r1_segments)}] {R {VSS VSS}} A $x]
