@@ -13,7 +13,7 @@ PSD = (14, 0)
 SALBLOCK = (28, 0)
 EXTBLOCK = (111, 0)
 METALS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0),
-          "Metal5": (67, 0), "TopMetal1": (126, 0), "TopMetal2": (134, 0)}
+          "Metal5": (67, 0), "TopMetal2": (134, 0)}
 
 # Rppd.b: pSD beyond the resistor poly; EXTBlock follows it over body and heads
 HEAD_MARGIN = 0.18
@@ -50,9 +50,10 @@ def tie_distance(layout, top):
     return high * dbu
 
 
-# width above which a line is wide, and the parallel run the rule asks for
-WIDE = {"Metal1": (0.3, 1.0), "Metal2": (0.39, 0.0), "Metal3": (0.39, 0.0), "Metal4": (0.39, 0.0),
-        "Metal5": (0.39, 0.0), "TopMetal1": (5.0, 50.0), "TopMetal2": (5.0, 50.0)}
+# width above which a line is wide, and the parallel run above which its wider space holds
+WIDE = {"Metal1": [(0.3, 1.0), (10.0, 10.0)], "Metal2": [(0.39, 1.0), (10.0, 10.0)],
+        "Metal3": [(0.39, 1.0), (10.0, 10.0)], "Metal4": [(0.39, 1.0), (10.0, 10.0)],
+        "Metal5": [(0.39, 1.0), (10.0, 10.0)], "TopMetal2": [(5.0, 50.0)]}
 
 
 def parallel_run(a, b):
@@ -67,25 +68,25 @@ def parallel_run(a, b):
 
 
 def wide_space(layout, top):
-    """Smallest space from a wide line to other metal of its layer, over the rule's run, per layer."""
+    """Smallest space from a wide line to other metal of its layer, over the rule's run."""
     dbu = layout.dbu
     result = {}
-    for name, spec in METALS.items():
-        threshold, run = WIDE[name]
-        metal = region(layout, top, spec).merged()
-        half = int(round(threshold / 2 / dbu)) + 1
-        wide = metal.sized(-half).sized(half) & metal
-        if wide.is_empty():
-            continue
-        zone = wide.sized(int(round(0.01 / dbu)))
-        pairs = metal.space_check(int(round(2.0 / dbu)))
-        spaces = []
-        for pair in pairs.each():
-            for near, far in ((pair.first, pair.second), (pair.second, pair.first)):
-                for part in db.Edges([near]).inside_part(zone).each():
-                    if parallel_run(part, far) * dbu >= run:
-                        spaces.append(pair.distance() * dbu)
-        result[name] = min(spaces) if spaces else None
+    for name, classes in WIDE.items():
+        metal = region(layout, top, METALS[name]).merged()
+        for threshold, run in classes:
+            half = int(round(threshold / 2 / dbu)) + 1
+            wide = metal.sized(-half).sized(half) & metal
+            if wide.is_empty():
+                continue
+            zone = wide.sized(int(round(0.01 / dbu)))
+            pairs = metal.space_check(int(round(2.0 / dbu)))
+            spaces = []
+            for pair in pairs.each():
+                for near, far in ((pair.first, pair.second), (pair.second, pair.first)):
+                    for part in db.Edges([near]).inside_part(zone).each():
+                        if parallel_run(part, far) * dbu > run:
+                            spaces.append(pair.distance() * dbu)
+            result[(name, threshold, run)] = min(spaces) if spaces else None
     return result
 
 
@@ -98,11 +99,12 @@ def main():
     layout.write(path)
     print(f"rppd given EXTBlock = {resistors}")
     print(f"largest tie distance um = {tie_distance(layout, top):.2f}")
-    for name, space in wide_space(layout, top).items():
+    for (name, threshold, run), space in wide_space(layout, top).items():
+        kind = f"{name} wider than {threshold:g} um, run above {run:g} um"
         if space is None:
-            print(f"note: no {name} wide line has a neighbour within 2 um over its rule's run")
+            print(f"note: no {kind} has a neighbour within 2 um")
         else:
-            print(f"smallest wide-line space {name} um = {space:.3f}")
+            print(f"smallest wide-line space ({kind}) um = {space:.3f}")
 
 
 if __name__ == "__main__":
