@@ -30,7 +30,7 @@ set track_width 0.3
 set wide_tracks {VDD 1.0 VSS 1.0 VSS_A 1.0 SA 1.5 SB 1.5 SR 1.5 DA 1.5 DB 1.5 DMR 1.5}
 set kelvin {DA DAK DB DBK DMR DMRK}
 
-# Row A gates face the channel from below, row B gates from above
+# spaces between devices and between the rows and the channel
 set gap_device 3.2
 set channel_margin 1.5
 
@@ -38,6 +38,7 @@ set channel_margin 1.5
 
 proc um {v} { return [format "%.3fum" $v] }
 
+# With dry set, nothing is drawn and only the risers are recorded (row B's trial places)
 set dry 0
 
 proc rect {layer x1 y1 x2 y2} {
@@ -458,10 +459,13 @@ proc clashes {} {
 
 # ---------------------------------------------------------------- row B: detector
 
-# Detector sizes. The pair is split in two halves of pair_fingers/2 fingers each.
+# Detector sizes, from xschem/kw_det.sch. A MOS finger width is the schematic's
+# w over ng; a cap is square, of side w = l.
+# input pair MPA, MPB: drawn as two halves of pair_fingers/2 fingers each
 set pair_w 5
 set pair_l 0.5
 set pair_fingers 8
+# MR, MLA, MLB: one-finger units of unit_w/unit_l, mr_units and ml_units of them
 set unit_w 2
 set unit_l 1
 set mr_units 4
@@ -470,19 +474,26 @@ set array_dummies 1
 # half of the common-centroid row (A: MLA, B: MLB, R: MR); the other half mirrors it
 set array_half_pattern {A B A B R B A B A R}
 set array_middle_gap 1.6
+# RSA, RSB: each as two halves of half the width
 set rs_w 2
 set rs_l 2.2
+# RPA, RPB; RGA, RGB; RIA, RIB
 set rp_w 0.5
 set rp_l 19.2
+set rg_w 0.5
+set rg_l 19.2
 set ri_w 1
 set ri_l 15.2
+# CPA, CPB; CGA, CGB
 set cp_size 20
 set cg_size 36
+
+# A1's and A2's Miller capacitors stand in row B as well
 set cc_size 36
 
 proc row_b {x0} {
     global pair_w pair_l pair_fingers unit_w unit_l mr_units ml_units array_dummies array_half_pattern
-    global rs_w rs_l rp_w rp_l ri_w ri_l cp_size cg_size cc_size array_middle_gap kelvin
+    global rs_w rs_l rp_w rp_l rg_w rg_l ri_w ri_l cp_size cg_size cc_size array_middle_gap kelvin
     set x $x0
     set x [mim a1_CC $cc_size {a1_X a1_CZ} $x]
     set x [mim a2_CC $cc_size {a2_X a2_CZ} $x]
@@ -523,9 +534,12 @@ proc row_b {x0} {
         set x [mos $name sg13_lv_nmos $unit_w $unit_l 1 [dict get $unit_nets $unit] B $x]
         incr index
     }
-    if {[dict get $count R] != $mr_units || [dict get $count A] != $ml_units} { error "array pattern does not hold the unit counts" }
+    if {[dict get $count R] != $mr_units || [dict get $count A] != $ml_units || [dict get $count B] != $ml_units} {
+        error "array_half_pattern does not hold mr_units and ml_units"
+    }
 
-    set x [resarray RG $rp_w $rp_l {PA {GA VSS} PB {GB VSS} GA {VG GLA} GB {VG GLB}} B $x]
+    set x [resarray RP $rp_w $rp_l {A {GA VSS} B {GB VSS}} B $x]
+    set x [resarray RG $rg_w $rg_l {A {VG GLA} B {VG GLB}} B $x]
     set x [resarray RI $ri_w $ri_l {A {DAK OUTA} B {DBK OUTB}} B $x]
     set x [mim CGA $cg_size {RF GLA} $x]
     set x [mim CGB $cg_size {VSS GLB} $x]
