@@ -389,10 +389,17 @@ foreach amp {a1 a2} {
     if {$amp eq "a1"} { lassign {R1P VREF PGO} inp inn out } else { lassign {DMRK V VGO} inp inn out }
     if {![info exists x]} { set x 0.0 }
     set x [mos ${amp}_MT sg13_lv_pmos 2 1 2 [list ${amp}_CSRC PB VDD VDD] A $x]
-    set x [mos ${amp}_M1 sg13_lv_pmos 4 2 4 [list ${amp}_D1 $inn ${amp}_CSRC VDD] A $x]
-    set x [mos ${amp}_M2 sg13_lv_pmos 4 2 4 [list ${amp}_X $inp ${amp}_CSRC VDD] A $x]
-    set x [mos ${amp}_M3 sg13_lv_nmos 4 2 2 [list ${amp}_D1 ${amp}_D1 VSS VSS] A $x]
-    set x [mos ${amp}_M4 sg13_lv_nmos 4 2 2 [list ${amp}_X ${amp}_D1 VSS VSS] A $x]
+    # input pair and mirror load, each device in two halves placed A B B A
+    set m1 [list ${amp}_D1 $inn ${amp}_CSRC VDD]
+    set m2 [list ${amp}_X $inp ${amp}_CSRC VDD]
+    foreach {name nets} [list M1_0 $m1 M2_0 $m2 M2_1 $m2 M1_1 $m1] {
+        set x [mos ${amp}_$name sg13_lv_pmos 4 2 2 $nets A $x]
+    }
+    set m3 [list ${amp}_D1 ${amp}_D1 VSS VSS]
+    set m4 [list ${amp}_X ${amp}_D1 VSS VSS]
+    foreach {name nets} [list M3_0 $m3 M4_0 $m4 M4_1 $m4 M3_1 $m3] {
+        set x [mos ${amp}_$name sg13_lv_nmos 4 2 1 $nets A $x]
+    }
     set x [mos ${amp}_M7 sg13_lv_pmos 2 1 4 [list $out PB VDD VDD] A $x]
     set x [mos ${amp}_M6 sg13_lv_nmos 4 1 4 [list $out ${amp}_X VSS VSS] A $x]
     set x [mos ${amp}_MOFF sg13_lv_nmos 0.5 0.13 1 [list ${amp}_X ENB VSS VSS] A $x]
