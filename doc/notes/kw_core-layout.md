@@ -8,12 +8,12 @@ written GDS. `make layout-png` draws doc/kw_core_layout.png from it.
 
 ## Floorplan
 
-The core is a strip of 464 x 117 um (54,418 um2). Two device rows face a routing
+The core is a strip of 467 x 117 um (54,714 um2). Two device rows face a routing
 channel between them:
 
 | Region | Contents |
 |---|---|
-| Row A (below) | A1 and A2 (MT, M1, M2, M3, M4, M7, M6, MOFF, RZ), the enable and bias devices with RB, R1 with its dummies, the mirror bank (MP0, MPR, MPL, MPN, MPT, MND, MNO), the pair replicas (RX0, MX0, RXR, MXR) |
+| Row A (below) | A1 and A2 (MT, M1 and M2, M3 and M4, M7, M6, MOFF, RZ), the enable and bias devices with RB, R1 with its dummies, the mirror bank (MP0, MPR, MPL, MPN, MPT, MND, MNO), the pair replicas (RX0, MX0, RXR, MXR) |
 | Channel | one Metal4 track a net (VSS has two), 49 tracks, 45 um high |
 | Row B (above) | the Miller capacitors of A1 and A2, CPA and CPB, the input pair, RSA and RSB, the MR, MLA and MLB array, RPA, RPB, RGA, RGB, RIA, RIB, CGA and CGB |
 
@@ -36,6 +36,7 @@ bring the drain voltage from the middle of the array to RIA, RIB and A2's input.
 |---|---|
 | MR, MLA, MLB | 20 one-finger units of 2/1 in one row, a dummy at each end; the half pattern A B A B R B A B A R is mirrored, so the three groups share one centroid |
 | MPA, MPB | each split in two halves of four fingers, placed A B B A |
+| M1, M2 and M3, M4 of A1 and A2 | each split in two halves, placed A B B A |
 | RSA, RSB | each split in two halves of 1 um width, placed dummy A B B A dummy |
 | R1 | three segments of 25.7 um in series between a dummy segment at each end |
 
@@ -44,7 +45,7 @@ The dummies are tied to VSS on every terminal.
 ## Checks and figures
 
 `signoff run signoff/kw_core.toml` (extracted core, capacitance only) gives zero DRC
-errors, an LVS match, 1,402 fF of wiring capacitance and SIGNOFF PASS in about 7 s.
+errors, an LVS match, 1,513 fF of wiring capacitance and SIGNOFF PASS in about 8 s.
 The layout fault tests/faults/array_dummy_wired.patch wires the two array dummies as
 MLA units, and LVS catches it (W = 20 um against 16 um).
 
