@@ -92,9 +92,13 @@ Run `signoff run signoff/kw_core.toml`, extracted core with the series include:
 | ss_cold | 0.251% |
 | ff_cold | 0.486% |
 
-The limit is 6%. With 20 mismatch samples at tt (run `signoff sim
-signoff/kw_core.toml load --corner tt --samples 20`, extracted core) the worst sample
-is 4.36%. The schematic with the same include gives 0.331% at tt (run `signoff sim
+The limit is 6%. Mismatch is not part of the drawn core's row. With 20 mismatch
+samples at tt the worst sample is 6.70% on the extracted core (run `signoff sim
+signoff/kw_core.toml load --corner tt --samples 20`) and 9.02% on the schematic (run
+`signoff sim signoff/kaowake.toml load --corner tt --samples 20`). The worst samples
+are those where A2's offset holds DMR furthest from V (120 to 121 mV against 125 mV),
+a mechanism of the circuit that the layout does not change. The schematic with the
+series include gives 0.331% at tt without mismatch (run `signoff sim
 signoff/kaowake.toml load --corner tt`, schematic). R1 reads 10,057 ohm at tt on the
 extracted core against 9,985 ohm on the schematic, because each segment adds its own
 heads; the load target follows R1, so load_error does not see it, but the bias current
