@@ -144,5 +144,9 @@ placement follow the new geometry by themselves.
 8. Cause: with seven segments, R1 read 10,195 ohm at tt on the extracted core, 2.1%
    over the schematic. Fix: three segments, as tall as RB's, give 10,057 ohm.
 
-The series figures are typical ones. At the kit's high-resistance extraction corner a
-via cut is 20 ohm, which was not simulated.
+The series figures are typical ones. With the high-resistance figures of the same
+rules (Metal1 135 and Metal2 to Metal4 103 mohm/sq, 22 ohm a contact, 20 ohm a via)
+the groups roughly double (MR 16.8 and 17.3 ohm, MLA 8.3 and 8.1 ohm), and load_error
+moves to 0.342% at tt and 0.499% at ff_cold (run `signoff run signoff/kw_core.toml
+--only spec` with those figures in a copy of the script, extracted core), because the
+units' own paths are alike in MR and in the loads.
