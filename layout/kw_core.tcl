@@ -385,9 +385,9 @@ dict set row_y B [expr {$channel_top + $channel_margin}]
 
 # ---------------------------------------------------------------- row A: A1, A2
 
+set x 0.0
 foreach amp {a1 a2} {
     if {$amp eq "a1"} { lassign {R1P VREF PGO} inp inn out } else { lassign {DMRK V VGO} inp inn out }
-    if {![info exists x]} { set x 0.0 }
     set x [mos ${amp}_MT sg13_lv_pmos 2 1 2 [list ${amp}_CSRC PB VDD VDD] A $x]
     # input pair and mirror load, each device in two halves placed A B B A
     set m1 [list ${amp}_D1 $inn ${amp}_CSRC VDD]
@@ -441,7 +441,7 @@ set x [res RXR 2 4.7 1 {XR SXR} A $x]
 set x [mos MXR sg13_lv_pmos 5 0.5 4 {DMR VSS SXR XR} A $x]
 set row_a_end $x
 
-# Risers of two nets must not meet where row A's and row B's overlap in x
+# Risers of two nets must not meet: within 0.55 um in x and overlapping in height
 proc clashes {} {
     global risers
     set clash {}
