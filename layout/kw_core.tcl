@@ -13,12 +13,12 @@ snap internal
 # alone, nets of both rows, nets of row A alone. Risers of the two rows then
 # overlap in height only on the shared tracks. VSS has a track for each row,
 # joined at the left end of the channel. The tuned devices' drains and sources
-# come first, so that their risers are short and of nearly one length; DMR
-# joins them although MXR and A2 reach it from row A.
+# come next to the RF tracks, so that their risers are short and of nearly one
+# length; DMR joins them although MXR and A2 reach it from row A.
 # DAK, DBK and DMRK carry no current: they take OUTA's, OUTB's and A2's reading
 # of the drains from the middle of the array (Kelvin taps).
 set tracks {
-    SA SB SR DA DB DMR DAK DBK DMRK GLA GLB VSS SPA SPB GA GB RF OUTA OUTB
+    GA RF GLA SA DA SR DMR DB SB DAK DMRK DBK GLB GB SPB VSS SPA OUTA OUTB
     VG TAIL a1_X a1_CZ a2_X a2_CZ
     VSS_A V a2_CSRC a2_D1 VGO a1_CSRC a1_D1 PGO VREF R1P R1N X0 SX0 XR SXR
     PB NB ENB EN NBB IBLNA IBBB PG VDD
@@ -26,8 +26,13 @@ set tracks {
 set split_nets {VSS}
 set track_pitch 0.7
 set track_width 0.3
-# supplies and the tuned devices' drains and sources get wide tracks
-set wide_tracks {VDD 1.0 VSS 1.0 VSS_A 1.0 SA 1.5 SB 1.5 SR 1.5 DA 1.5 DB 1.5 DMR 1.5}
+# Supplies and the tuned devices' drains and sources get wide tracks. RF, GA,
+# GLA, DA and DB carry RF, and each femtofarad on them costs detector output:
+# RF, GA and GLA lie side by side at the top, where they move together and their
+# risers are short, and DA and DB are kept apart between quiet tracks; all get
+# wider gaps.
+set wide_tracks {VDD 1.0 VSS 1.0 VSS_A 1.0 SA 1.5 SB 1.5 SR 1.5 DA 0.6 DB 0.6 DMR 1.5}
+set wide_gaps {GLA 1.0 DA 1.0 DB 1.0 DAK 1.0 DBK 1.0}
 set kelvin {DA DAK DB DBK DMR DMRK}
 
 # spaces between devices and between the rows and the channel
@@ -147,14 +152,17 @@ proc riser {net x y {from m2} {tag ""}} {
 
 # Track centres from the top of the channel down; wide tracks take more room
 proc track_plan {} {
-    global tracks track_pitch track_width wide_tracks track_at track_w channel_height
+    global tracks track_pitch track_width wide_tracks wide_gaps track_at track_w channel_height
     set y -1.0
+    set gap [expr {$track_pitch - $track_width}]
     foreach net $tracks {
         set w [expr {[dict exists $wide_tracks $net] ? [dict get $wide_tracks $net] : $track_width}]
-        set y [expr {$y - $w / 2}]
+        if {[dict exists $wide_gaps $net]} { set gap [expr {max($gap, [dict get $wide_gaps $net])}] }
+        set y [expr {$y - $gap - $w / 2}]
         dict set track_at $net $y
         dict set track_w $net $w
-        set y [expr {$y - $w / 2 - ($track_pitch - $track_width)}]
+        set y [expr {$y - $w / 2}]
+        set gap [expr {[dict exists $wide_gaps $net] ? [dict get $wide_gaps $net] : $track_pitch - $track_width}]
     }
     set channel_height [expr {-$y + 0.6}]
 }
@@ -406,8 +414,23 @@ foreach amp {a1 a2} {
     set x [res ${amp}_RZ 1 12 1 [list ${amp}_CZ $out] A $x]
 }
 
-# ---------------------------------------------------------------- row A: bias
+# ---------------------------------------------------------------- row A: mirror bank and bias
 
+# mirror bank, MPT under the input pair
+set x [mos MP0 sg13_lv_pmos 4 1 2 {X0 PG VDD VDD} A $x]
+set x [mos MPR sg13_lv_pmos 4 1 8 {XR PG VDD VDD} A $x]
+set x [mos MPL sg13_lv_pmos 4 1 2 {IBLNA PG VDD VDD} A $x]
+set x [mos MPN sg13_lv_pmos 4 1 2 {NBB PG VDD VDD} A $x]
+set x [mos MPT sg13_lv_pmos 4 1 32 {TAIL PG VDD VDD} A $x]
+set x [mos MND sg13_lv_nmos 4 1 1 {NBB NBB VSS VSS} A $x]
+set x [mos MNO sg13_lv_nmos 4 1 1 {IBBB NBB VSS VSS} A $x]
+
+# pair replicas
+set x [res RX0 1 9.6 1 {X0 SX0} A $x]
+set x [mos MX0 sg13_lv_pmos 5 0.5 1 {R1P VSS SX0 X0} A $x]
+set x [res RXR 2 4.7 1 {XR SXR} A $x]
+set x [mos MXR sg13_lv_pmos 5 0.5 4 {DMR VSS SXR XR} A $x]
+# enable and bias
 set x [mos MPI sg13_lv_pmos 1 0.13 1 {ENB EN VDD VDD} A $x]
 set x [mos MNI sg13_lv_nmos 0.5 0.13 1 {ENB EN VSS VSS} A $x]
 set x [mos MPB0 sg13_lv_pmos 2 1 1 {PB PB VDD VDD} A $x]
@@ -425,23 +448,10 @@ set x [resarray R1D 2 [expr {$r1_l / double($r1_segments)}] {L {VSS VSS}} A $x]
 set x [res R1 $r1_w $r1_l $r1_segments {R1P R1N} A $x]
 set x [resarray R1D 2 [expr {$r1_l / double($r1_segments)}] {R {VSS VSS}} A $x]
 
-# mirror bank
-set x [mos MP0 sg13_lv_pmos 4 1 2 {X0 PG VDD VDD} A $x]
-set x [mos MPR sg13_lv_pmos 4 1 8 {XR PG VDD VDD} A $x]
-set x [mos MPL sg13_lv_pmos 4 1 2 {IBLNA PG VDD VDD} A $x]
-set x [mos MPN sg13_lv_pmos 4 1 2 {NBB PG VDD VDD} A $x]
-set x [mos MPT sg13_lv_pmos 4 1 32 {TAIL PG VDD VDD} A $x]
-set x [mos MND sg13_lv_nmos 4 1 1 {NBB NBB VSS VSS} A $x]
-set x [mos MNO sg13_lv_nmos 4 1 1 {IBBB NBB VSS VSS} A $x]
-
-# pair replicas
-set x [res RX0 1 9.6 1 {X0 SX0} A $x]
-set x [mos MX0 sg13_lv_pmos 5 0.5 1 {R1P VSS SX0 X0} A $x]
-set x [res RXR 2 4.7 1 {XR SXR} A $x]
-set x [mos MXR sg13_lv_pmos 5 0.5 4 {DMR VSS SXR XR} A $x]
 set row_a_end $x
 
-# Risers of two nets must not meet: within 0.55 um in x and overlapping in height
+# Risers must not meet within 0.55 um in x where their heights overlap, unless
+# they are one net's on one line
 proc clashes {} {
     global risers
     set clash {}
@@ -456,7 +466,9 @@ proc clashes {} {
         foreach b $spans {
             lassign $a na xa a1 a2
             lassign $b nb xb b1 b2
-            if {$na ne $nb && abs($xa - $xb) < 0.55 && $a1 < $b2 + 0.3 && $b1 < $a2 + 0.3 && $xa <= $xb} {
+            set dx [expr {abs($xa - $xb)}]
+            set apart [expr {$na ne $nb ? $dx < 0.55 : $dx > 0.01 && $dx < 0.55}]
+            if {$apart && $a1 < $b2 + 0.3 && $b1 < $a2 + 0.3 && $xa <= $xb && $a ne $b} {
                 lappend clash "$na at $xa and $nb at $xb"
             }
         }
@@ -502,21 +514,26 @@ proc row_b {x0} {
     global pair_w pair_l pair_fingers unit_w unit_l mr_units ml_units array_dummies array_half_pattern
     global rs_w rs_l rp_w rp_l rg_w rg_l ri_w ri_l cp_size cg_size cc_size array_middle_gap kelvin
     set x $x0
+    # the RF plates side by side keep RF short
     set x [mim a1_CC $cc_size {a1_X a1_CZ} $x]
     set x [mim a2_CC $cc_size {a2_X a2_CZ} $x]
+    set x [mim CGB $cg_size {VSS GLB} $x]
+    set x [mim CGA $cg_size {RF GLA} $x]
     set x [mim CPA $cp_size {RF GA} $x]
     set x [mim CPB $cp_size {VSS GB} $x]
+
+    # gate bias and degeneration ahead of the pair, so that the pair's drains run
+    # straight into the array; RSA and RSB ABBA in halves of half the width
+    set x [resarray RP $rp_w $rp_l {A {GA VSS} B {GB VSS}} B $x]
+    set x [resarray RS [expr {$rs_w / 2.0}] $rs_l {
+        DL {VSS VSS} A0 {TAIL SPA} B0 {TAIL SPB} B1 {TAIL SPB} A1 {TAIL SPA} DR {VSS VSS}
+    } B $x]
 
     # input pair, ABBA
     set half [expr {$pair_fingers / 2}]
     foreach {name nets} {MPA_0 {DA GA SPA TAIL} MPB_0 {DB GB SPB TAIL} MPB_1 {DB GB SPB TAIL} MPA_1 {DA GA SPA TAIL}} {
         set x [mos $name sg13_lv_pmos $pair_w $pair_l $half $nets B $x]
     }
-
-    # degeneration, ABBA in halves of half the width, dummies at the ends
-    set x [resarray RS [expr {$rs_w / 2.0}] $rs_l {
-        DL {VSS VSS} A0 {TAIL SPA} B0 {TAIL SPB} B1 {TAIL SPB} A1 {TAIL SPA} DR {VSS VSS}
-    } B $x]
 
     # MR, MLA and MLB units in one common-centroid row: a mirrored half pattern
     set pattern [concat $array_half_pattern [lreverse $array_half_pattern]]
@@ -545,11 +562,8 @@ proc row_b {x0} {
         error "array_half_pattern does not hold mr_units and ml_units"
     }
 
-    set x [resarray RP $rp_w $rp_l {A {GA VSS} B {GB VSS}} B $x]
     set x [resarray RG $rg_w $rg_l {A {VG GLA} B {VG GLB}} B $x]
     set x [resarray RI $ri_w $ri_l {A {DAK OUTA} B {DBK OUTB}} B $x]
-    set x [mim CGA $cg_size {RF GLA} $x]
-    set x [mim CGB $cg_size {VSS GLB} $x]
     return $x
 }
 
@@ -567,7 +581,7 @@ set dry 0
 set risers $saved
 if {$step == 40} { error "riser clash: [join [clashes] {; }]" }
 set row_b_end [row_b [expr {0.3 * $step}]]
-puts "row B moved by [expr {0.3 * $step}] um"
+puts [format "row B moved by %.1f um" [expr {0.3 * $step}]]
 if {[llength [clashes]]} { error "riser clash: [join [clashes] {; }]" }
 
 # ---------------------------------------------------------------- channel
