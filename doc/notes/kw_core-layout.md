@@ -8,14 +8,14 @@ written GDS. `make layout-png` draws doc/kw_core_layout.png from it.
 
 ## Floorplan
 
-The core is a strip of 467 x 117 um (54,714 um2). Two device rows face a routing
+The core is a strip of 466 x 121 um (56,544 um2). Two device rows face a routing
 channel between them:
 
 | Region | Contents |
 |---|---|
-| Row A (below) | A1 and A2 (MT, M1 and M2, M3 and M4, M7, M6, MOFF, RZ), the enable and bias devices with RB, R1 with its dummies, the mirror bank (MP0, MPR, MPL, MPN, MPT, MND, MNO), the pair replicas (RX0, MX0, RXR, MXR) |
-| Channel | one Metal4 track a net (VSS has two), 49 tracks, 45 um high |
-| Row B (above) | the Miller capacitors of A1 and A2, CPA and CPB, the input pair, RSA and RSB, the MR, MLA and MLB array, RPA, RPB, RGA, RGB, RIA, RIB, CGA and CGB |
+| Row A (below) | A1 and A2 (MT, M1 and M2, M3 and M4, M7, M6, MOFF, RZ), the mirror bank (MP0, MPR, MPL, MPN, MPT, MND, MNO) with MPT under the input pair, the pair replicas (RX0, MX0, RXR, MXR), the enable and bias devices with RB, R1 with its dummies |
+| Channel | one Metal4 track a net (VSS has two), 49 tracks, 49 um high |
+| Row B (above) | the Miller capacitors of A1 and A2, CGB, CGA, CPA and CPB side by side, RPA and RPB, RSA and RSB, the input pair, the MR, MLA and MLB array, RGA, RGB, RIA, RIB |
 
 Every device has its own guard ring (substrate ring for nMOS and rppd, n-well ring for
 pMOS), so the wells of MX0, MXR and the input pair are tied to their own bodies (X0,
@@ -24,10 +24,11 @@ and each riser ends with a Via3 on its net's track. The tracks are ordered so th
 risers from the two rows can overlap in height only on the few nets both rows use
 (row B's nets on top, shared nets, row A's nets below). VSS has a track for each row,
 joined at the left end. Row B is moved along in 0.3 um steps until no riser meets
-another; today it needs no move.
+another; today it is moved by 1.2 um.
 
-The supplies have 1.0 um tracks, the drains and sources of MR, MLA and MLB 1.5 um
-tracks next to row B. DAK, DBK and DMRK are Kelvin taps: they carry no current and
+The supplies have 1.0 um tracks, the sources of MR, MLA and MLB and DMR 1.5 um
+tracks, DA and DB 0.6 um tracks with 1 um gaps. RF, GA and GLA, which carry the
+signal into the detector, are the top three tracks, side by side. DAK, DBK and DMRK are Kelvin taps: they carry no current and
 bring the drain voltage from the middle of the array to RIA, RIB and A2's input.
 
 ## Matching
@@ -45,7 +46,7 @@ The dummies are tied to VSS on every terminal.
 ## Checks and figures
 
 `signoff run signoff/kw_core.toml` (extracted core, capacitance only) gives zero DRC
-errors, an LVS match, 1,513 fF of wiring capacitance and SIGNOFF PASS in about 8 s.
+errors, an LVS match, 1,378 fF of wiring capacitance and SIGNOFF PASS in about 8 s.
 The layout fault tests/faults/array_dummy_wired.patch wires the two array dummies as
 MLA units, and LVS catches it (W = 20 um against 16 um).
 
@@ -72,9 +73,9 @@ Each figure below is the group's mean drop over its total current:
 
 | Group | Source (ohm) | Drain (ohm) |
 |---|---|---|
-| MR, 4 units | 8.183 | 8.636 |
-| MLA, 8 units | 3.989 | 3.862 |
-| MLB, 8 units | 4.358 | 4.014 |
+| MR, 4 units | 8.476 | 8.822 |
+| MLA, 8 units | 4.125 | 3.265 |
+| MLB, 8 units | 4.794 | 3.691 |
 
 benches/load.sp puts each source figure as a resistor in series with its probe (SR, SA,
 SB). MR's drain drop is given to A2 as a current-controlled source that lowers its V by
@@ -87,22 +88,41 @@ Run `signoff run signoff/kw_core.toml`, extracted core with the series include:
 
 | Corner | load_error |
 |---|---|
-| tt | 0.331% |
-| ss_hot | 0.121% |
-| ss_cold | 0.251% |
-| ff_cold | 0.486% |
+| tt | 0.422% |
+| ss_hot | 0.202% |
+| ss_cold | 0.334% |
+| ff_cold | 0.587% |
 
 The limit is 6%. Mismatch is not part of the drawn core's row. With 20 mismatch
-samples at tt the worst sample is 6.70% on the extracted core (run `signoff sim
+samples at tt the worst sample is 4.76% on the extracted core (run `signoff sim
 signoff/kw_core.toml load --corner tt --samples 20`) and 9.02% on the schematic (run
 `signoff sim signoff/kaowake.toml load --corner tt --samples 20`). The worst samples
-are those where A2's offset holds DMR furthest from V (120 to 121 mV against 125 mV),
-a mechanism of the circuit that the layout does not change. The schematic with the
+are those where A2's offset holds DMR furthest from V (about 120 mV against 125 mV),
+a mechanism of the circuit that the layout does not change; another set of 20
+samples of an earlier cut of this layout reached 6.70%. The schematic with the
 series include gives 0.331% at tt without mismatch (run `signoff sim
 signoff/kaowake.toml load --corner tt`, schematic). R1 reads 10,057 ohm at tt on the
 extracted core against 9,985 ohm on the schematic, because each segment adds its own
 heads; the load target follows R1, so load_error does not see it, but the bias current
 is 0.7% lower.
+
+## Detector output on the extracted core
+
+The wiring of the nodes that carry RF takes detector output, so the layout was
+judged with the detector bench as well: `signoff sim signoff/kaowake.toml det
+--corner tt` in a copy of the project whose kaowake.toml gives kw_core its layout
+(extracted core in the chain), against the same run on the schematic.
+
+| Netlist | det_mv | rf_mv |
+|---|---|---|
+| Schematic, without wire estimates | 1.702 | 19.18 |
+| Extracted, this layout | 1.441 | 18.54 |
+
+The remaining loss is the wiring of RF (16 fF), GA (28 fF), GLA (67 fF) and DA
+(64 fF). With the wiring capacitance of GA, GLA and RF taken out of an earlier
+extraction, det_mv rose from 1.328 to 1.656 mV, and without that of DA and DB from
+1.167 to 1.424 mV; without that of TAIL it did not rise. det_rf (rf_mv) is a row of
+signoff/kaowake.toml, still judged on the schematic there.
 
 ## Resizing the detector
 
@@ -144,9 +164,20 @@ placement follow the new geometry by themselves.
 8. Cause: with seven segments, R1 read 10,195 ohm at tt on the extracted core, 2.1%
    over the schematic. Fix: three segments, as tall as RB's, give 10,057 ohm.
 
+9. Cause: the first layout gave det_mv = 1.127 mV at tt on the extracted core against
+   1.702 mV on the schematic (run `signoff sim signoff/kaowake.toml det --corner tt`
+   with the layout). DA and DB were neighbouring 1.5 um tracks (38 fF between them,
+   in opposite phase), RF ran 330 um from CPA to CGA (60 fF), and GA and GLA were
+   long tracks. Fix, one step at a time: the four detector capacitors side by side
+   and MPT under the pair (1.167 mV), DA and DB apart between quiet tracks (1.309
+   mV), RPA, RPB, RSA and RSB ahead of the pair so that DA runs straight into the
+   array, DA and DB 0.6 um wide (1.328 mV), and RF, GA and GLA together at the top
+   of the channel (1.441 mV). Wider gaps round GLA, DA and DB (2 and 1.5 um) gave
+   1.441 mV as well and were not kept.
+
 The series figures are typical ones. With the high-resistance figures of the same
 rules (Metal1 135 and Metal2 to Metal4 103 mohm/sq, 22 ohm a contact, 20 ohm a via)
-the groups roughly double (MR 16.8 and 17.3 ohm, MLA 8.3 and 8.1 ohm), and load_error
-moves to 0.342% at tt and 0.499% at ff_cold (run `signoff run signoff/kw_core.toml
+the groups roughly double (MR 17.1 and 17.5 ohm, MLA 8.4 and 7.4 ohm), and load_error
+moves to 0.448% at tt and 0.618% at ff_cold (run `signoff run signoff/kw_core.toml
 --only spec` with those figures in a copy of the script, extracted core), because the
 units' own paths are alike in MR and in the loads.
