@@ -28,8 +28,9 @@ another; today it is moved by 1.2 um.
 
 The supplies have 1.0 um tracks, the sources of MR, MLA and MLB and DMR 1.5 um
 tracks, DA and DB 0.6 um tracks with 1 um gaps. RF, GA and GLA, which carry the
-signal into the detector, are the top three tracks, side by side. DAK, DBK and DMRK are Kelvin taps: they carry no current and
-bring the drain voltage from the middle of the array to RIA, RIB and A2's input.
+signal into the detector, are the top three tracks, side by side. DAK, DBK and DMRK
+are Kelvin taps: they carry no current and bring the drain voltage from the middle
+of the array to RIA, RIB and A2's input.
 
 ## Matching
 
@@ -81,6 +82,13 @@ benches/load.sp puts each source figure as a resistor in series with its probe (
 SB). MR's drain drop is given to A2 as a current-controlled source that lowers its V by
 rdr_series times MR's current, as A2 holds V at the Kelvin tap. The MLA and MLB drain
 figures are added to the resistance read at OUTA and OUTB.
+
+The series figures are typical ones. With the high-resistance figures of the same
+rules (Metal1 135 and Metal2 to Metal4 103 mohm/sq, 22 ohm a contact, 20 ohm a via)
+the groups roughly double (MR 17.1 and 17.5 ohm, MLA 8.4 and 7.4 ohm), and load_error
+moves to 0.448% at tt and 0.618% at ff_cold (run `signoff run signoff/kw_core.toml
+--only spec` with those figures in a copy of the script, extracted core), because the
+units' own paths are alike in MR and in the loads.
 
 ## Load error on the extracted core
 
@@ -163,7 +171,6 @@ placement follow the new geometry by themselves.
    ff_cold), then MR's drain drop on A2's V (0.49% at ff_cold).
 8. Cause: with seven segments, R1 read 10,195 ohm at tt on the extracted core, 2.1%
    over the schematic. Fix: three segments, as tall as RB's, give 10,057 ohm.
-
 9. Cause: the first layout gave det_mv = 1.127 mV at tt on the extracted core against
    1.702 mV on the schematic (run `signoff sim signoff/kaowake.toml det --corner tt`
    with the layout). DA and DB were neighbouring 1.5 um tracks (38 fF between them,
@@ -174,10 +181,3 @@ placement follow the new geometry by themselves.
    array, DA and DB 0.6 um wide (1.328 mV), and RF, GA and GLA together at the top
    of the channel (1.441 mV). Wider gaps round GLA, DA and DB (2 and 1.5 um) gave
    1.441 mV as well and were not kept.
-
-The series figures are typical ones. With the high-resistance figures of the same
-rules (Metal1 135 and Metal2 to Metal4 103 mohm/sq, 22 ohm a contact, 20 ohm a via)
-the groups roughly double (MR 17.1 and 17.5 ohm, MLA 8.4 and 7.4 ohm), and load_error
-moves to 0.448% at tt and 0.618% at ff_cold (run `signoff run signoff/kw_core.toml
---only spec` with those figures in a copy of the script, extracted core), because the
-units' own paths are alike in MR and in the loads.
