@@ -39,8 +39,10 @@ let vg_v = v(vg)
 let vmr_mv = 1000*v(xcore.dmr)
 let ir1_ua = 1e6*i(vr1)
 let imr_ua = 1e6*i(vsr)
+let ia_ua = 1e6*i(vsa)
+let ib_ua = 1e6*i(vsb)
 print r1 target ra rb erra errb
 let ab_offset_mv = 1000*(v(outa) - v(outb))
-print error_pct vg_v vmr_mv ir1_ua imr_ua ab_offset_mv
+print error_pct vg_v vmr_mv ir1_ua imr_ua ia_ua ib_ua ab_offset_mv
 .endc
 .end

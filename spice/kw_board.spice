@@ -6,8 +6,10 @@
 * one at -50 dBm at ss_hot (doc/notes/kw_det-sensitivity.md)
 .param ith_host=4.6u
 
-* references V and VREF from the host, each through 1 kohm of source resistance
-.param v_host=0.125 vref_host=0.2
+* references V and VREF from the host, each through 1 kohm of source resistance.
+* V at 150 mV: the loads' conversion grows with their Vds, and at 175 mV the baseband's
+* input devices come within 90 mV of their edge at ss_hot (doc/notes/kw_det-conversion-attempts.md)
+.param v_host=0.15 vref_host=0.2
 
 .subckt kw_refs V VREF
 vvsrc vsrc 0 {v_host}

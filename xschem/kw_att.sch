@@ -14,10 +14,10 @@ C {iopin.sym} -180 -380 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -180 -360 0 0 {name=p7 lab=VSS}
 
 T {Series arm} 0 -520 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 -440 0 0 {name=R2 w=2e-6 l=7.05e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -440 0 0 {name=R2 w=2e-6 l=7.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -470 0 1 {name=l1 lab=TESTIN}
 C {lab_pin.sym} 0 -410 0 1 {name=l2 lab=MID}
-T {about 950 ohm: with the switch, 97 times the 10 ohm shunt, centred
+T {about 1 kohm: with the switch, 100 times the 10 ohm shunt, centred
 on 40 dB over the corners and the crossings. w = 2 um as R1, so that
 R2/R1 tracks. TESTIN meets only this poly, so its -0.2 V swing
 reaches no junction} 20 -460 0 0 0.2 0.2 {}
@@ -31,12 +31,12 @@ On the ATT side of R2, where the swing is a few mV around 0 V,
 so it stays linear and its junctions stay reverse-biased} 440 -460 0 0 0.2 0.2 {}
 
 T {Shunt arm} 0 -340 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -280 0 0 {name=MSH l=1u w=600u ng=300 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -280 0 0 {name=MSH l=1u w=516u ng=300 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -310 0 1 {name=l7 lab=ATT}
 C {lab_pin.sym} -20 -280 0 0 {name=l8 lab=GSH}
 C {lab_pin.sym} 20 -250 0 1 {name=l9 lab=VSS}
 C {lab_pin.sym} 20 -280 0 1 {name=l10 lab=VSS}
-T {300 MR units as the fingers of one device (2 um each), 15 ohm at Vds = 0 (tt).
+T {300 MR units as the fingers of one device (1.72 um each), 15 ohm at Vds = 0 (tt).
 One device simulates far faster than 300, and no unit here is matched to another.
 Against the 29 ohm of antenna and match the tuned arm carries two
 thirds of the shunt conductance, which sets the rppd spread against

@@ -82,12 +82,12 @@ C {lab_pin.sym} 920 -280 0 1 {name=l36 lab=VSS}
 T {pulls VG low when disabled} 940 -290 0 0 0.2 0.2 {}
 
 T {Mirror bank} 0 -180 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -120 0 0 {name=MPR l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -120 0 0 {name=MPR l=1u w=96u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -150 0 1 {name=l37 lab=VDD}
 C {lab_pin.sym} -20 -120 0 0 {name=l38 lab=PG}
 C {lab_pin.sym} 20 -90 0 1 {name=l39 lab=XR}
 C {lab_pin.sym} 20 -120 0 1 {name=l40 lab=VDD}
-T {4 I into the four MR units, matched to MP0} 40 -130 0 0 0.2 0.2 {}
+T {12 I into the twelve MR units, matched to MP0} 40 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -120 0 0 {name=MPL l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -150 0 1 {name=l41 lab=VDD}
 C {lab_pin.sym} 280 -120 0 0 {name=l42 lab=PG}
@@ -132,13 +132,13 @@ C {lab_pin.sym} 180 280 0 0 {name=l303 lab=VSS}
 C {lab_pin.sym} 220 310 0 1 {name=l304 lab=R1P}
 C {lab_pin.sym} 220 280 0 1 {name=l305 lab=X0}
 T {an eighth of a pair device at an eighth of its current} 240 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 280 0 0 {name=RXR w=2e-6 l=4.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 280 0 0 {name=RXR w=6e-6 l=4.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 250 0 1 {name=l306 lab=XR}
 C {lab_pin.sym} 600 310 0 1 {name=l307 lab=SXR}
-T {640 ohm: the pair's source drop at 80 uA} 620 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 280 0 0 {name=MXR l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {213 ohm: the pair's source drop at 240 uA} 620 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 280 0 0 {name=MXR l=0.5u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 250 0 1 {name=l308 lab=SXR}
 C {lab_pin.sym} 780 280 0 0 {name=l309 lab=VSS}
 C {lab_pin.sym} 820 310 0 1 {name=l310 lab=DMR}
 C {lab_pin.sym} 820 280 0 1 {name=l311 lab=XR}
-T {half a pair device at half its current} 840 270 0 0 0.2 0.2 {}
+T {one and a half pair devices at 1.5 times its current} 840 270 0 0 0.2 0.2 {}

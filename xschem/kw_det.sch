@@ -76,24 +76,26 @@ C {lab_pin.sym} 600 -250 0 1 {name=l27 lab=VG}
 C {lab_pin.sym} 600 -190 0 1 {name=l28 lab=GLB}
 T {matched to RGA} 620 -230 0 0 0.2 0.2 {}
 
-T {Replica MR: four units at 4 I and Vds = V} 0 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -40 0 0 {name=MR l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Replica MR: twelve units at 12 I and Vds = V} 0 -120 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -40 0 0 {name=MR l=1u w=20.64u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -70 0 1 {name=l29 lab=DMR}
 C {lab_pin.sym} -20 -40 0 0 {name=l30 lab=VG}
 C {lab_pin.sym} 20 -10 0 1 {name=l31 lab=SR}
 C {lab_pin.sym} 20 -40 0 1 {name=l32 lab=VSS}
-T {four tuned units, each 2/1 (one finger): W/L 2 gives Vov - V near 0.13 V at 20 uA, L 1 um for matching} 40 -50 0 0 0.2 0.2 {}
+T {twelve tuned units, each 1.72/1 (one finger): at V = 150 mV, W/L 1.72 leaves the units 105 mV from the triode edge at ss_cold,
+where op_edge allows 100. Twelve units, not four, give MR 2.6 times the area for the load error in mismatch} 40 -50 0 0 0.2 0.2 {}
 
 T {Load MLA: eight units} 0 40 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=MLA l=1u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=MLA l=1u w=13.76u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 90 0 1 {name=l33 lab=DA}
 C {lab_pin.sym} -20 120 0 0 {name=l34 lab=GLA}
 C {lab_pin.sym} 20 150 0 1 {name=l35 lab=SA}
 C {lab_pin.sym} 20 120 0 1 {name=l36 lab=VSS}
-T {eight units (fingers of 2 um) carry 8 I at Vds = V} 40 110 0 0 0.2 0.2 {}
+T {eight units (fingers of 1.72 um) carry 8 I at Vds = V. L stays 1 um: a longer unit
+loads the preamp output through CGA and costs more conversion than it saves in offset} 40 110 0 0 0.2 0.2 {}
 
 T {Load MLB: eight units} 0 200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 280 0 0 {name=MLB l=1u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 280 0 0 {name=MLB l=1u w=13.76u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 250 0 1 {name=l65 lab=DB}
 C {lab_pin.sym} -20 280 0 0 {name=l66 lab=GLB}
 C {lab_pin.sym} 20 310 0 1 {name=l67 lab=SB}

@@ -36,13 +36,14 @@ C {lab_pin.sym} 220 -280 0 1 {name=l16 lab=VDD}
 T {matched to M1} 240 -290 0 0 0.2 0.2 {}
 
 T {Mirror load} 0 -200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -140 0 0 {name=M3 l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -140 0 0 {name=M3 l=3u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -170 0 1 {name=l17 lab=D1}
 C {lab_pin.sym} -20 -140 0 0 {name=l18 lab=D1}
 C {lab_pin.sym} 20 -110 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 20 -140 0 1 {name=l20 lab=VSS}
-T {8/2: W/L 4 keeps Vgs low for the 0.125 V input, 16 um2 for offset} 40 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -140 0 0 {name=M4 l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {12/3: W/L 4 keeps Vgs low for the 0.15 V input, 36 um2 for offset.
+Longer L lowers Vgs and leaves the diode under 100 mV from its edge at ss_hot} 40 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -140 0 0 {name=M4 l=3u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -170 0 1 {name=l21 lab=X}
 C {lab_pin.sym} 180 -140 0 0 {name=l22 lab=D1}
 C {lab_pin.sym} 220 -110 0 1 {name=l23 lab=VSS}
@@ -64,10 +65,10 @@ C {lab_pin.sym} 520 -280 0 1 {name=l44 lab=VSS}
 T {four times M4 at twice its current: no systematic offset} 540 -290 0 0 0.2 0.2 {}
 
 T {Miller compensation} 500 -200 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 500 -140 0 0 {name=CC model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 -140 0 0 {name=CC model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 -170 0 1 {name=l45 lab=X}
 C {lab_pin.sym} 500 -110 0 1 {name=l46 lab=CZ}
-T {2 pF sets the unity-gain frequency below the PG load pole} 520 -150 0 0 0.2 0.2 {}
+T {3 pF sets the unity-gain frequency below the PG load pole and the mirror pole of M3} 520 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 700 -140 0 0 {name=RZ w=1e-6 l=12e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -170 0 1 {name=l47 lab=CZ}
 C {lab_pin.sym} 700 -110 0 1 {name=l48 lab=OUT}
