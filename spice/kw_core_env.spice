@@ -2,7 +2,7 @@
 * The preamp drives RF and takes IBLNA, the baseband loads A and B and takes IBBB.
 .subckt kw_core_env ANT OUTA OUTB VGO VG PGO PG V VREF SR SA SB R1N EN ITH VDD VSS
 xmatch ANT RFIN VSS kw_match
-xlna RFIN RF IBLNA EN VDD VSS kw_lna
+xlna RFIN RF IBLNA EN VSS VDD VSS kw_lna
 xcore RF OUTA OUTB VGO VG PGO PG V VREF IBLNA IBBB SR SA SB R1N EN VDD VSS kw_core
 xbb OUTA OUTB BBP BBN ITH IBBB EN VDD VSS kw_bb
 .ends kw_core_env

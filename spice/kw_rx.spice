@@ -1,6 +1,6 @@
 * kw_rx: the receiver, every analog block
 .subckt kw_rx RFIN TESTIN ATT DOUT CLK EN V VREF ITH ATT_ON TEST VDD VSS
-xlna RFIN RF IBLNA EN VDD VSS kw_lna
+xlna RFIN RF IBLNA EN VSS VDD VSS kw_lna
 
 * the tuned sources and R1 return to VSS here, VGO and PGO close their loops
 xcore RF OUTA OUTB VG VG PG PG V VREF IBLNA IBBB VSS VSS VSS VSS EN VDD VSS kw_core

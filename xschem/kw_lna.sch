@@ -9,8 +9,9 @@ C {ipin.sym} -180 -680 0 0 {name=p1 lab=RFIN}
 C {opin.sym} -180 -660 0 0 {name=p2 lab=OUT}
 C {ipin.sym} -180 -640 0 0 {name=p3 lab=IB}
 C {ipin.sym} -180 -620 0 0 {name=p4 lab=EN}
-C {iopin.sym} -180 -600 0 0 {name=p5 lab=VDD}
-C {iopin.sym} -180 -580 0 0 {name=p6 lab=VSS}
+C {ipin.sym} -180 -600 0 0 {name=p5 lab=ZERO}
+C {iopin.sym} -180 -580 0 0 {name=p6 lab=VDD}
+C {iopin.sym} -180 -560 0 0 {name=p7 lab=VSS}
 T {Amplifier} 0 -540 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 -460 0 0 {name=RL w=5e-6 l=10.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -490 0 1 {name=l1 lab=VDD}
@@ -114,6 +115,39 @@ C {lab_pin.sym} 1980 20 0 0 {name=l50 lab=ENB}
 C {lab_pin.sym} 2020 50 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 2020 20 0 1 {name=l52 lab=VSS}
 T {EN low: pulls the cascode gate to VSS} 2120 0 0 0 0.2 0.2 {}
+T {RF blanking while ZERO is high} 3000 -540 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -460 0 0 {name=MZP1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 -490 0 1 {name=l60 lab=VDD}
+C {lab_pin.sym} 2980 -460 0 0 {name=l61 lab=ZERO}
+C {lab_pin.sym} 3020 -430 0 1 {name=l62 lab=ZEROB}
+C {lab_pin.sym} 3020 -460 0 1 {name=l63 lab=VDD}
+T {buffer, first inverter: one small gate load on ZERO} 3120 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -300 0 0 {name=MZN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 -330 0 1 {name=l64 lab=ZEROB}
+C {lab_pin.sym} 2980 -300 0 0 {name=l65 lab=ZERO}
+C {lab_pin.sym} 3020 -270 0 1 {name=l66 lab=VSS}
+C {lab_pin.sym} 3020 -300 0 1 {name=l67 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3400 -460 0 0 {name=MZP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3420 -490 0 1 {name=l68 lab=VDD}
+C {lab_pin.sym} 3380 -460 0 0 {name=l69 lab=ZEROB}
+C {lab_pin.sym} 3420 -430 0 1 {name=l70 lab=BLANK}
+C {lab_pin.sym} 3420 -460 0 1 {name=l71 lab=VDD}
+T {buffer, second inverter: drives the switch gate} 3520 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 -300 0 0 {name=MZN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3420 -330 0 1 {name=l72 lab=BLANK}
+C {lab_pin.sym} 3380 -300 0 0 {name=l73 lab=ZEROB}
+C {lab_pin.sym} 3420 -270 0 1 {name=l74 lab=VSS}
+C {lab_pin.sym} 3420 -300 0 1 {name=l75 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -140 0 0 {name=MBLANK l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 -170 0 1 {name=l76 lab=RFIN}
+C {lab_pin.sym} 2980 -140 0 0 {name=l77 lab=BLANK}
+C {lab_pin.sym} 3020 -110 0 1 {name=l78 lab=VSS}
+C {lab_pin.sym} 3020 -140 0 1 {name=l79 lab=VSS}
+T {shorts RFIN, which the coil holds at 0 V, so the release moves no operating point.
+Its source at VSS gives it the whole VDD of drive at ss_cold, where a switch at the
+0.5 V gate level stays off. 10/0.13: about 100 ohm against the 580 ohm of C_m, and
+15 fF off, which the match absorbs} 3120 -160 0 0 0.2 0.2 {}
+
 T {Wire estimates} 2000 160 0 0 0.3 0.3 {}
 C {capa.sym} 2000 260 0 0 {name=CwRFIN m=1 value=5f}
 C {lab_pin.sym} 2000 230 0 1 {name=l53 lab=RFIN}

@@ -1,0 +1,46 @@
+* blank: detector output at -50 dBm with the preamp blanked by ZERO and released
+.include $ROOT/spice/kw_board.spice
+.param pdbm=-50
+.param emf={2*sqrt(2*50*1e-3*pwr(10, pdbm/10))}
+
+* supplies and references
+vdd vdd 0 {vdd}
+ven enin 0 {vdd}
+ren enin en 100
+xrefs v vref kw_refs
+
+* ZERO high, released at 1 us with no RF, raised again at 3 us with the tone on
+vzero zero 0 pwl(0 {vdd} 1u {vdd} 1.01u 0 3u 0 3.01u {vdd})
+
+* CW tone from 2 us
+venv env 0 pwl(0 0 2u 0 2.01u 1)
+bant antsrc 0 v = {emf}*v(env)*sin(2*pi*400e6*time)
+rant antsrc ant 50
+
+* match, preamp and core as in kw_core_env, loaded by the baseband
+ith ith 0 {ith_host}
+xmatch ant rfin 0 kw_match
+xlna rfin rf iblna en zero vdd 0 kw_lna
+xcore rf outa outb vg vg pg pg v vref iblna ibbb 0 0 0 0 en vdd 0 kw_core
+xbb outa outb bbp bbn ith ibbb en vdd 0 kw_bb
+
+.control
+set num_threads=1
+save v(outa) v(outb)
+tran 1n 4u 0 25p
+
+* A - B over whole carrier cycles
+let difference = v(outa) - v(outb)
+meas tran quiet_blanked avg difference from=0.6u to=1u
+meas tran quiet_open avg difference from=1.5u to=2u
+meas tran loud_open avg difference from=2.6u to=3u
+meas tran loud_blanked avg difference from=3.6u to=4u
+let open_mv = 1000*(loud_open - quiet_open)
+let blanked_mv = 1000*(loud_blanked - quiet_blanked)
+let blank_db = 20*log10(abs(open_mv/blanked_mv))
+
+* what is left of the release 0.5 us after ZERO falls
+let release_uv = 1e6*abs(quiet_open - quiet_blanked)
+print open_mv blanked_mv blank_db release_uv
+.endc
+.end
