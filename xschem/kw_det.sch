@@ -67,11 +67,12 @@ C {sg13g2_pr/cap_cmim.sym} 200 -220 0 0 {name=CGB model=cap_cmim w=36e-6 l=36e-6
 C {lab_pin.sym} 200 -250 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 200 -190 0 1 {name=l24 lab=GLB}
 T {matches CGA and grounds the MLB gate} 220 -230 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 -220 0 0 {name=RGA w=0.5e-6 l=19.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 -220 0 0 {name=RGA w=0.5e-6 l=9.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -250 0 1 {name=l25 lab=VG}
 C {lab_pin.sym} 400 -190 0 1 {name=l26 lab=GLA}
-T {10 kohm: noise corner 8 MHz, above the baseband band; four times the gate reactance at 400 MHz} 420 -230 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 -220 0 0 {name=RGB w=0.5e-6 l=19.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {5 kohm: noise corner 16 MHz, above the baseband band, and half the in-band noise of 10 kohm,
+which the loads' higher gate sensitivity at V = 150 mV needs; about twice the gate reactance at 400 MHz} 420 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 -220 0 0 {name=RGB w=0.5e-6 l=9.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -250 0 1 {name=l27 lab=VG}
 C {lab_pin.sym} 600 -190 0 1 {name=l28 lab=GLB}
 T {matched to RGA} 620 -230 0 0 0.2 0.2 {}
