@@ -397,16 +397,19 @@ set x 0.0
 foreach amp {a1 a2} {
     if {$amp eq "a1"} { lassign {R1P VREF PGO} inp inn out } else { lassign {DMRK V VGO} inp inn out }
     set x [mos ${amp}_MT sg13_lv_pmos 2 1 2 [list ${amp}_CSRC PB VDD VDD] A $x]
-    # input pair and mirror load, each device in two halves placed A B B A
+    # input pair in two halves of each device, placed A B B A
     set m1 [list ${amp}_D1 $inn ${amp}_CSRC VDD]
     set m2 [list ${amp}_X $inp ${amp}_CSRC VDD]
     foreach {name nets} [list M1_0 $m1 M2_0 $m2 M2_1 $m2 M1_1 $m1] {
         set x [mos ${amp}_$name sg13_lv_pmos 4 2 2 $nets A $x]
     }
+    # mirror load, three one-finger units each about a dummy: A B B D A A B
+    # puts both centroids on the dummy
     set m3 [list ${amp}_D1 ${amp}_D1 VSS VSS]
     set m4 [list ${amp}_X ${amp}_D1 VSS VSS]
-    foreach {name nets} [list M3_0 $m3 M4_0 $m4 M4_1 $m4 M3_1 $m3] {
-        set x [mos ${amp}_$name sg13_lv_nmos 4 2 1 $nets A $x]
+    set md {VSS VSS VSS VSS}
+    foreach {name nets} [list M3_0 $m3 M4_0 $m4 M4_1 $m4 MD $md M3_1 $m3 M3_2 $m3 M4_2 $m4] {
+        set x [mos ${amp}_$name sg13_lv_nmos 4 3 1 $nets A $x]
     }
     set x [mos ${amp}_M7 sg13_lv_pmos 2 1 4 [list $out PB VDD VDD] A $x]
     set x [mos ${amp}_M6 sg13_lv_nmos 4 1 4 [list $out ${amp}_X VSS VSS] A $x]
@@ -418,7 +421,7 @@ foreach amp {a1 a2} {
 
 # mirror bank, MPT under the input pair
 set x [mos MP0 sg13_lv_pmos 4 1 2 {X0 PG VDD VDD} A $x]
-set x [mos MPR sg13_lv_pmos 4 1 8 {XR PG VDD VDD} A $x]
+set x [mos MPR sg13_lv_pmos 4 1 24 {XR PG VDD VDD} A $x]
 set x [mos MPL sg13_lv_pmos 4 1 2 {IBLNA PG VDD VDD} A $x]
 set x [mos MPN sg13_lv_pmos 4 1 2 {NBB PG VDD VDD} A $x]
 set x [mos MPT sg13_lv_pmos 4 1 32 {TAIL PG VDD VDD} A $x]
@@ -428,8 +431,8 @@ set x [mos MNO sg13_lv_nmos 4 1 1 {IBBB NBB VSS VSS} A $x]
 # pair replicas
 set x [res RX0 1 9.6 1 {X0 SX0} A $x]
 set x [mos MX0 sg13_lv_pmos 5 0.5 1 {R1P VSS SX0 X0} A $x]
-set x [res RXR 2 4.7 1 {XR SXR} A $x]
-set x [mos MXR sg13_lv_pmos 5 0.5 4 {DMR VSS SXR XR} A $x]
+set x [res RXR 6 4.7 1 {XR SXR} A $x]
+set x [mos MXR sg13_lv_pmos 5 0.5 12 {DMR VSS SXR XR} A $x]
 # enable and bias
 set x [mos MPI sg13_lv_pmos 1 0.13 1 {ENB EN VDD VDD} A $x]
 set x [mos MNI sg13_lv_nmos 0.5 0.13 1 {ENB EN VSS VSS} A $x]
@@ -485,13 +488,13 @@ set pair_w 5
 set pair_l 0.5
 set pair_fingers 8
 # MR, MLA, MLB: one-finger units of unit_w/unit_l, mr_units and ml_units of them
-set unit_w 2
+set unit_w 1.72
 set unit_l 1
-set mr_units 4
+set mr_units 12
 set ml_units 8
 set array_dummies 1
 # half of the common-centroid row (A: MLA, B: MLB, R: MR); the other half mirrors it
-set array_half_pattern {A B A B R B A B A R}
+set array_half_pattern {R A B R A B R R B A R B A R}
 set array_middle_gap 1.6
 # RSA, RSB: each as two halves of half the width
 set rs_w 2
@@ -500,7 +503,7 @@ set rs_l 2.2
 set rp_w 0.5
 set rp_l 19.2
 set rg_w 0.5
-set rg_l 19.2
+set rg_l 9.6
 set ri_w 1
 set ri_l 15.2
 # CPA, CPB; CGA, CGB
@@ -508,7 +511,7 @@ set cp_size 20
 set cg_size 36
 
 # A1's and A2's Miller capacitors stand in row B as well
-set cc_size 36
+set cc_size 45
 
 proc row_b {x0} {
     global pair_w pair_l pair_fingers unit_w unit_l mr_units ml_units array_dummies array_half_pattern
