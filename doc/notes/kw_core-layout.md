@@ -8,14 +8,19 @@ written GDS. `make layout-png` draws doc/kw_core_layout.png from it.
 
 ## Floorplan
 
-The core is a strip of 466 x 121 um (56,544 um2). Two device rows face a routing
-channel between them:
+The core is a strip of 559 x 130 um (72,929 um2, LVS figure of `signoff run
+signoff/kw_core.toml`). Two device rows face a routing channel between them:
 
 | Region | Contents |
 |---|---|
-| Row A (below) | A1 and A2 (MT, M1 and M2, M3 and M4, M7, M6, MOFF, RZ), the mirror bank (MP0, MPR, MPL, MPN, MPT, MND, MNO) with MPT under the input pair, the pair replicas (RX0, MX0, RXR, MXR), the enable and bias devices with RB, R1 with its dummies |
+| Row A (below) | A1 and A2 (MT, M1 and M2, M3 and M4 with their dummy, M7, M6, MOFF, RZ), the mirror bank (MP0, MPR, MPL, MPN, MPT, MND, MNO) with MPT under the input pair, the pair replicas (RX0, MX0, RXR, MXR), the enable and bias devices with RB, R1 with its dummies |
 | Channel | one Metal4 track a net (VSS has two), 49 tracks, 49 um high |
 | Row B (above) | the Miller capacitors of A1 and A2, CGB, CGA, CPA and CPB side by side, RPA and RPB, RSA and RSB, the input pair, the MR, MLA and MLB array, RGA, RGB, RIA, RIB |
+
+The strip was kept rather than folded. Row B's detector, from CGB to RI, takes 431
+um of the 559 um, the array alone 202 um, so a squarer outline would have to split
+the detector over a second channel, away from its capacitors, and lengthen RF, GA
+and GLA, the wiring that costs detector output (see below).
 
 Every device has its own guard ring (substrate ring for nMOS and rppd, n-well ring for
 pMOS), so the wells of MX0, MXR and the input pair are tied to their own bodies (X0,
@@ -24,7 +29,7 @@ and each riser ends with a Via3 on its net's track. The tracks are ordered so th
 risers from the two rows can overlap in height only on the few nets both rows use
 (row B's nets on top, shared nets, row A's nets below). VSS has a track for each row,
 joined at the left end. Row B is moved along in 0.3 um steps until no riser meets
-another; today it is moved by 1.2 um.
+another; today it needs no move.
 
 The supplies have 1.0 um tracks, the sources of MR, MLA and MLB and DMR 1.5 um
 tracks, DA and DB 0.6 um tracks with 1 um gaps. RF, GA and GLA, which carry the
@@ -36,9 +41,10 @@ of the array to RIA, RIB and A2's input.
 
 | Devices | Arrangement |
 |---|---|
-| MR, MLA, MLB | 20 one-finger units of 2/1 in one row, a dummy at each end; the half pattern A B A B R B A B A R is mirrored, so the three groups share one centroid |
+| MR, MLA, MLB | 28 one-finger units of 1.72/1 in one row (12 MR, 8 MLA, 8 MLB), a dummy at each end; the half pattern R A B R A B R R B A R B A R is mirrored. Each half alone already puts the three groups on its own centre, so the mirror adds symmetry about the Kelvin taps |
 | MPA, MPB | each split in two halves of four fingers, placed A B B A |
-| M1, M2 and M3, M4 of A1 and A2 | each split in two halves, placed A B B A |
+| M1, M2 of A1 and A2 | each split in two halves, placed A B B A |
+| M3, M4 of A1 and A2 | three one-finger units of 4/3 each about a dummy, placed A B B D A A B, which puts both centroids on the dummy |
 | RSA, RSB | each split in two halves of 1 um width, placed dummy A B B A dummy |
 | R1 | three segments of 25.7 um in series between a dummy segment at each end |
 
@@ -47,9 +53,10 @@ The dummies are tied to VSS on every terminal.
 ## Checks and figures
 
 `signoff run signoff/kw_core.toml` (extracted core, capacitance only) gives zero DRC
-errors, an LVS match, 1,378 fF of wiring capacitance and SIGNOFF PASS in about 8 s.
+errors, an LVS match, 1,673 fF of wiring capacitance and SIGNOFF PASS in about 9 s.
 The layout fault tests/faults/array_dummy_wired.patch wires the two array dummies as
-MLA units, and LVS catches it (W = 20 um against 16 um).
+MLA units, and LVS catches it (MLA's W = 17.2 um in the layout against 13.76 um in
+the schematic).
 
 `make layout` prints these figures, measured on the written GDS:
 
@@ -67,16 +74,16 @@ the resistance of the drain and source paths of MR, MLA and MLB from its own geo
 and writes build/kw_core_series.spice. It uses the typical figures of the kit's Magic
 extraction rules (Metal1 110 mohm/sq, Metal2 to Metal4 88 mohm/sq, 17 ohm a
 diffusion contact, 9 ohm a via cut). A unit's own path (contacts, stripe, Via1,
-strap, Via2, riser, Via3) is about 31 to 37 ohm, most of it in the three single vias,
-and it is nearly the same in every unit, so it cancels between MR and the loads to
-first order. The track part is solved as a resistor line with the units' currents.
+strap, Via2, riser, Via3) is 33 to 36 ohm in the 1.72 um units, most of it in the
+three single vias, and it is nearly the same in every unit, so it cancels between MR
+and the loads to first order. The track part is solved as a resistor line with the units' currents.
 Each figure below is the group's mean drop over its total current:
 
 | Group | Source (ohm) | Drain (ohm) |
 |---|---|---|
-| MR, 4 units | 8.476 | 8.822 |
-| MLA, 8 units | 4.125 | 3.265 |
-| MLB, 8 units | 4.794 | 3.691 |
+| MR, 12 units | 2.506 | 3.267 |
+| MLA, 8 units | 3.995 | 2.944 |
+| MLB, 8 units | 4.665 | 3.369 |
 
 benches/load.sp puts each source figure as a resistor in series with its probe (SR, SA,
 SB). MR's drain drop is given to A2 as a current-controlled source that lowers its V by
@@ -85,10 +92,10 @@ figures are added to the resistance read at OUTA and OUTB.
 
 The series figures are typical ones. With the high-resistance figures of the same
 rules (Metal1 135 and Metal2 to Metal4 103 mohm/sq, 22 ohm a contact, 20 ohm a via)
-the groups roughly double (MR 17.1 and 17.5 ohm, MLA 8.4 and 7.4 ohm), and load_error
-moves to 0.448% at tt and 0.618% at ff_cold (run `signoff run signoff/kw_core.toml
---only spec` with those figures in a copy of the script, extracted core), because the
-units' own paths are alike in MR and in the loads.
+the groups roughly double (MR 5.3 and 6.2 ohm, MLA 8.3 and 7.0 ohm, MLB 9.1 and 7.5
+ohm), and load_error moves to 0.374% at tt and 0.493% at ff_cold (run `signoff run
+signoff/kw_core.toml --only spec` with those figures in a copy of the script,
+extracted core), because the units' own paths are alike in MR and in the loads.
 
 ## Load error on the extracted core
 
@@ -96,23 +103,24 @@ Run `signoff run signoff/kw_core.toml`, extracted core with the series include:
 
 | Corner | load_error |
 |---|---|
-| tt | 0.422% |
-| ss_hot | 0.202% |
-| ss_cold | 0.334% |
-| ff_cold | 0.587% |
+| tt | 0.350% |
+| ss_hot | 0.185% |
+| ss_cold | 0.210% |
+| ff_cold | 0.467% |
 
 The limit is 6%. Mismatch is not part of the drawn core's row. With 20 mismatch
-samples at tt the worst sample is 4.76% on the extracted core (run `signoff sim
-signoff/kw_core.toml load --corner tt --samples 20`) and 9.02% on the schematic (run
-`signoff sim signoff/kaowake.toml load --corner tt --samples 20`). The worst samples
-are those where A2's offset holds DMR furthest from V (about 120 mV against 125 mV),
-a mechanism of the circuit that the layout does not change; another set of 20
-samples of an earlier cut of this layout reached 6.70%. The schematic with the
-series include gives 0.331% at tt without mismatch (run `signoff sim
-signoff/kaowake.toml load --corner tt`, schematic). R1 reads 10,057 ohm at tt on the
-extracted core against 9,985 ohm on the schematic, because each segment adds its own
-heads; the load target follows R1, so load_error does not see it, but the bias current
-is 0.7% lower.
+samples at tt the worst sample is 4.39% (sigma 1.13%) on the extracted core (run
+`signoff sim signoff/kw_core.toml load --corner tt --samples 20`) and 5.42% (sigma
+1.45%, mean 2.34%) on the schematic (run `signoff sim signoff/kaowake.toml load
+--corner tt --samples 20`, the locked row load_error_mismatch). In the two worst
+schematic samples both loads read high together: in sample 13 MR carried 2.1% less
+current than at nominal and A2 held DMR 2.5 mV higher, so MR's resistance, which
+the loads copy, was 3.9% high. That error comes from the replica's bias (the mirror
+into MR and A2's offset), which the layout does not change. The schematic with the
+series include gives 0.351% at tt without mismatch (same run, nominal point). R1
+reads 10,057 ohm at tt on the extracted core against 9,985 ohm on the schematic,
+because each segment adds its own heads; the load target follows R1, so load_error
+does not see it, but the bias current is 0.7% lower.
 
 ## Detector output on the extracted core
 
@@ -123,14 +131,19 @@ judged with the detector bench as well: `signoff sim signoff/kaowake.toml det
 
 | Netlist | det_mv | rf_mv |
 |---|---|---|
-| Schematic, without wire estimates | 1.702 | 19.18 |
-| Extracted, this layout | 1.441 | 18.54 |
+| Schematic, without wire estimates | 2.581 | 18.68 |
+| Extracted, this layout | 2.077 | 18.05 |
 
-The remaining loss is the wiring of RF (16 fF), GA (28 fF), GLA (67 fF) and DA
-(64 fF). With the wiring capacitance of GA, GLA and RF taken out of an earlier
-extraction, det_mv rose from 1.328 to 1.656 mV, and without that of DA and DB from
-1.167 to 1.424 mV; without that of TAIL it did not rise. det_rf (rf_mv) is a row of
-signoff/kaowake.toml, still judged on the schematic there.
+The largest wiring loads on the detector's nodes are RF (17 fF), GA (28 fF), GLA
+(71 fF), DA (74 fF) and DB (85 fF), from the extraction of `signoff run
+signoff/kw_core.toml`. The array of 1.72 um units is 202 um long against 148 um
+before the resize, so GLA and DA grew by 4 and 10 fF, and the loss grew from 15% of
+det_mv (1.441 against 1.702 mV with the layout before the resize) to 20%. det_mv
+stays twice the 1 mV of the row det_out. With the wiring capacitance of GA,
+GLA and RF taken out of an earlier extraction, det_mv rose from 1.328 to 1.656 mV,
+and without that of DA and DB from 1.167 to 1.424 mV; without that of TAIL it did
+not rise. det_rf (rf_mv) is a row of signoff/kaowake.toml, still judged on the
+schematic there.
 
 ## Resizing the detector
 
@@ -181,3 +194,11 @@ placement follow the new geometry by themselves.
    array, DA and DB 0.6 um wide (1.328 mV), and RF, GA and GLA together at the top
    of the channel (1.441 mV). Wider gaps round GLA, DA and DB (2 and 1.5 um) gave
    1.441 mV as well and were not kept.
+10. Cause: after the schematic's resize LVS failed on sizes (run `signoff run
+    signoff/kw_core.toml --only lvs` on the earlier script: M3 and M4 of A1 and A2
+    W = 8 L = 2 in the layout against W = 12 L = 3, CC 1,296 against 2,025 um2, and
+    more), because the script still drew every resized device at its old size. With
+    LVS failing already, the array fault could no longer turn it from pass to fail.
+    Fix: the new sizes in the script. M3 and M4 now have three fingers each, which two
+    halves cannot split, so they are drawn as one-finger units about a dummy, and the
+    array takes 12 + 8 + 8 units of 1.72/1 with a new half pattern.
