@@ -403,8 +403,8 @@ foreach amp {a1 a2} {
     foreach {name nets} [list M1_0 $m1 M2_0 $m2 M2_1 $m2 M1_1 $m1] {
         set x [mos ${amp}_$name sg13_lv_pmos 4 2 2 $nets A $x]
     }
-    # mirror load, three one-finger units each about a dummy: A B B D A A B
-    # puts both centroids on the dummy
+    # mirror load as three one-finger units each, placed A B B D A A B, so that
+    # both centroids fall on the dummy D
     set m3 [list ${amp}_D1 ${amp}_D1 VSS VSS]
     set m4 [list ${amp}_X ${amp}_D1 VSS VSS]
     set md {VSS VSS VSS VSS}
