@@ -20,9 +20,10 @@ rvref vrsrc VREF 1k
 
 .subckt kw_match ANT RFIN VSS
 
-* series C_m: with the coil it tunes out the pad and kw_lna's input (175 fF and
-* 31 kohm at 400 MHz, tt), so ANT looks into 71 ohm with no reactance
-cm ANT RFIN 0.69p
+* series C_m: with the coil it tunes out the pad and kw_lna's input (about 190 fF with the
+* blanking switch, and 31 kohm at 400 MHz, tt); 0.68 pF gives the highest RFIN/ANT at
+* ff_cold, the worst corner (doc/notes/kw_lna-match.md)
+cm ANT RFIN 0.68p
 
 * shunt coil at the low end of 150 to 220 nH: a larger coil needs less capacitance at
 * RFIN, and the pad and kw_lna already hold 0.37 pF of it

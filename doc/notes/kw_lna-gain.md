@@ -15,3 +15,7 @@ A wider MCS has more gm/Id, but its Cgs and twice its Cgd sit on RFIN and take t
 ant_rf is flat within 0.7 dB from 80 um up while NF rises, so we kept 100 um. With the real detector input (327 fF and 6.5 kohm at tt) the nf bench prints ant_rf_db of 33.8 dB at tt and 33.0 dB at ss_hot, so RF at the detector is about 3.7 dB below the 37.5 dB that the -58 dBm detector budget assumes. Width alone cannot close this gap.
 
 Later the detector's pair gates were returned to VSS through 10 kohm instead of 50 kohm, for noise (kw_det-gate-noise.md). Those resistors sit across the preamp output at 400 MHz beside its 540 ohm load, and the gain fell to 13.8 dB at tt and 13.0 dB at ss_hot (run `signoff run signoff/kaowake.toml`, schematic).
+
+## Second attempt: lighter gate bias on the detector
+
+The detector's four gate bias resistors sit across the preamp output at 400 MHz through their coupling caps. At 20 kohm each (run `nf` and `noise` at ss_hot and ss_cold, schematic) gain_db rose from 13.09 to 13.35 dB at ss_hot, but the detector noise at ss_cold rose from 171 to 236 uV against the 150 uV of det_noise, because the resistors' 4kTR grows with R while their corners stay in the band. The noise later forced RGA and RGB down to 5 kohm (kw_det-noise-at-150mv.md), which costs about 0.2 dB of preamp gain.

@@ -1,0 +1,31 @@
+# RF blanking in kw_lna
+
+While ZERO is high, the zeroing after the baseband must store the quiet level even when the host is already sending or a carrier is on the air. kw_lna therefore takes ZERO (high = blank, a logic level from the baseband's delay) and shorts RFIN to VSS while it is high.
+
+| Port | Direction | Function |
+|---|---|---|
+| ZERO | in | high blanks the RF path; tied to VSS in kw_core_env and in every bench until kw_rx wires it |
+
+## Design
+
+ZERO drives a two-inverter buffer (MZP1/MZN1, MZP2/MZN2), so the outside sees one small gate, and the buffer drives MBLANK, a 10/0.13 nMOS from RFIN to VSS. The board coil holds RFIN at 0 V, so the switch carries no DC current and opening it moves no operating point. With its source at VSS it has the whole supply as drive at every corner. When it is on, RFIN sees about 100 ohm against the 580 ohm reactance of C_m, and the preamp's gate sees what is left.
+
+The blank bench (benches/blank.sp) holds ZERO high for 1 us, releases it with no RF, starts a -50 dBm tone at 2 us and raises ZERO again at 3 us. It prints the detector output with the switch open and with it closed, their ratio, and the change of the quiet level from before the release to 0.5 to 1 us after it.
+
+| Run | open_mv | blanked_mv | blank_db | release_uv |
+|---|---|---|---|---|
+| blank, tt | 22.48 | 0.0072 | 69.9 | 0.04 |
+| blank, ss_cold | 59.59 | 0.030 | 66.0 | 0.07 |
+
+Off, the switch adds about 15 fF to RFIN, which the match absorbs: match_gain fell from 18.3 to 18.1 dB at ff_cold and NF did not move (run `nf`, four corners).
+
+## A switch at the preamp's gate failed
+
+The first cut of the blanking was a 10/0.13 nMOS from the preamp's AC-coupled gate to its bias node IB, with 3 pF on IB, so that the closed switch would pin the gate to a node of the same DC level.
+
+1. Cause: the gate sits near 0.55 V, so the switch had only about 0.5 V of gate drive at 1.08 V, under its threshold at ss_cold. The blank bench gave 32 dB at tt but 0.1 dB at ss_cold. Fix: the switch moved to RFIN, where its source is at VSS.
+2. Cause: the same switch put its channel charge onto the gate when it opened. RBIAS and CIN hold the gate for 0.34 us, and 0.5 to 1 us after the release the quiet level at A - B was still 167 uV away at tt (302 uV at ss_cold). Fix: at RFIN the charge drains through the coil within nanoseconds, and the step left 0.5 us after the release is under 0.1 uV.
+
+## A strong carrier
+
+At -20 dBm (the blank bench at tt with pdbm = -20, run by hand on a copy of its deck) the blanked output is 8.9 mV at A - B against -98 mV with the switch open, so about 21 dB. The preamp no longer compresses while blanked, and 8.9 mV is well above the threshold, so a carrier of that size would be stored as part of the quiet level. A larger switch lowers the leak by the square of its width (a 40 um switch would give about 0.6 mV) but puts about 45 fF more on RFIN; a second blanking point after the preamp would be the better way, and it is not built.
