@@ -19,3 +19,11 @@ Later the detector's pair gates were returned to VSS through 10 kohm instead of 
 ## Second attempt: lighter gate bias on the detector
 
 The detector's four gate bias resistors sit across the preamp output at 400 MHz through their coupling caps. At 20 kohm each (run `nf` and `noise` at ss_hot and ss_cold, schematic) gain_db rose from 13.09 to 13.35 dB at ss_hot, but the detector noise at ss_cold rose from 171 to 236 uV against the 150 uV of det_noise, because the resistors' 4kTR grows with R while their corners stay in the band. The noise later forced RGA and RGB down to 5 kohm (kw_det-noise-at-150mv.md), which costs about 0.2 dB of preamp gain.
+
+## Third attempt: a lighter detector input and a larger load
+
+Two more changes were tried at ss_hot, the worst corner (runs `nf`, `det` and `op`, schematic). With the pair's coupling caps CPA and CPB at 0.3 pF instead of 0.6 pF, gain_db rose from 12.85 to 12.98 dB and the RF at the detector from 17.09 to 17.34 mV, but less of it reached the pair's gate and det_mv fell from 1.05 to 1.00 mV. With RL 6% larger, gain_db rose to 13.14 dB, but MCAS came within 92 mV of its edge (op_edge holds 100 mV).
+
+## Why 16 dB is out of reach
+
+The gain at 400 MHz is (gm/Id)*(I*RL) less the losses at the output. I*RL is held by the headroom of MCS and MCAS at ss_hot, where both sit near 100 mV from their edges, and gm/Id is about 11 at ss_hot for the 100 um device. That gives about 16 dB before the output pole (RL with about 0.45 pF of MCAS drain, wiring and the detector input, 1.3 dB at 400 MHz), the output conductance of MCS (0.9 dB) and the detector's gate bias resistors (0.4 dB). A wider device or a larger load each trades against the match or the headroom, as the three attempts show, and an on-chip inductor is outside the project's device list. The row stays out of reach with 12.85 dB at ss_hot (14.23 dB at ff_cold).
