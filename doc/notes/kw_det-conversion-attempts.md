@@ -21,15 +21,15 @@ V = 150 mV is the highest value that keeps every device of the preamp, the core 
 
 ## Load area against conversion
 
-Longer loads at the same W/L match better, but their gate capacitance sits on the preamp output through CGA. At V = 150 mV (runs `det` and `load` with 20 samples, tt):
+Longer loads at the same W/L match better, but their gate capacitance sits on the preamp output through CGA. At V = 150 mV (runs `det` at ss_hot and `load` with 20 samples at tt):
 
-| Load unit | RF at the detector, ss_hot | det_mv ss_hot | worst of 20 load samples |
+| Load unit | RF at the detector, ss_hot | det_mv ss_hot | worst of 20 load samples, eight MR units |
 |---|---|---|---|
-| 1.72/1 | 17.5 mV | 1.09 | 5.9% (four MR units) |
+| 1.72/1 | 17.5 mV | 1.09 | 5.9% |
 | 2.15/1.25 | 16.4 mV | 0.87 | 5.4% |
 | 2.58/1.5 | 15.2 mV | 0.64 | 5.0% |
 
-A smaller CGA (1.35 pF) with the 1.25 um unit gave 0.82 mV, so the loss is in the preamp, not in the coupling. We kept L = 1 um and took the mismatch from MR and the op-amps instead (kw_core-load-mismatch.md).
+A smaller CGA (1.35 pF) with the 1.25 um unit gave 0.82 mV, so trading coupling for preamp load does not win it back. We kept L = 1 um and took the mismatch from MR and the op-amps instead (kw_core-load-mismatch.md).
 
 ## Pair gain
 
