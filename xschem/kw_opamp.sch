@@ -39,16 +39,25 @@ T {Mirror load} 0 -200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -140 0 0 {name=M3 l=3u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -170 0 1 {name=l17 lab=D1}
 C {lab_pin.sym} -20 -140 0 0 {name=l18 lab=D1}
-C {lab_pin.sym} 20 -110 0 1 {name=l19 lab=VSS}
+C {lab_pin.sym} 20 -110 0 1 {name=l19 lab=S3}
 C {lab_pin.sym} 20 -140 0 1 {name=l20 lab=VSS}
 T {12/3: W/L 4 keeps Vgs low for the 0.15 V input, 36 um2 for offset.
 Longer L lowers Vgs and leaves the diode under 100 mV from its edge at ss_hot} 40 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -140 0 0 {name=M4 l=3u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -170 0 1 {name=l21 lab=X}
 C {lab_pin.sym} 180 -140 0 0 {name=l22 lab=D1}
-C {lab_pin.sym} 220 -110 0 1 {name=l23 lab=VSS}
+C {lab_pin.sym} 220 -110 0 1 {name=l23 lab=S4}
 C {lab_pin.sym} 220 -140 0 1 {name=l24 lab=VSS}
 T {matched to M3} 240 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 -40 0 0 {name=RD3 w=2e-6 l=38.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -70 0 1 {name=l53 lab=S3}
+C {lab_pin.sym} 0 -10 0 1 {name=l54 lab=VSS}
+T {5 kohm, 25 mV at 5 uA: divides the mirror's share of the offset by about 1.7,
+which was most of A2's offset and so of the load error in mismatch} 40 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 -40 0 0 {name=RD4 w=2e-6 l=38.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 -70 0 1 {name=l55 lab=S4}
+C {lab_pin.sym} 200 -10 0 1 {name=l56 lab=VSS}
+T {matched to RD3} 240 -50 0 0 0.2 0.2 {}
 
 T {Second stage} 500 -500 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -440 0 0 {name=M7 l=1u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -62,7 +71,8 @@ C {lab_pin.sym} 520 -310 0 1 {name=l41 lab=OUT}
 C {lab_pin.sym} 480 -280 0 0 {name=l42b lab=X}
 C {lab_pin.sym} 520 -250 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 520 -280 0 1 {name=l44 lab=VSS}
-T {four times M4 at twice its current: no systematic offset} 540 -290 0 0 0.2 0.2 {}
+T {four times M4's W/L at four times its current. M4's 25 mV source drop is not copied,
+which leaves under 0.2% of load error at the corners} 540 -290 0 0 0.2 0.2 {}
 
 T {Miller compensation} 500 -200 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 500 -140 0 0 {name=CC model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}

@@ -15,10 +15,12 @@ Turning off the mismatch of the op-amps' devices (mm_ok=0 on the instance) broug
 3. V went from 125 to 150 mV, which shrinks every offset relative to V.
 4. MR went from four units to twelve, fed by twelve mirror units (MPR 96/1), with MXR and RXR scaled to its current. MR's own threshold error falls with its area, at 160 uA more supply current than the first cut's four units.
 
+5. M3 and M4 got 5 kohm of rppd in their sources (25 mV at 5 uA), which divides the mirror's share of the offset by about 1.7 without the long devices' loss of Vgs. M6 is left without it, and the 25 mV that X then lacks costs under 0.2% of load error at the corners. With 10 kohm the worst sample fell a little further, but MCS lost its 100 mV at ss_hot, and 10 kohm under M6 as well cut the phase margins to 35 and 38 degrees.
+
 Two changes did not help and were dropped. A 32/4 input pair in A1 and A2 left the offset unchanged (the mirror dominates) and cut the V-to-I phase margin to 27 degrees at 2 pF. Two or four MP0 units with R1 scaled down to match left the worst sample at 5.5 to 5.6%.
 
-With the fixes the worst of the 20 samples is 5.38% (sample 13) with a sigma of 1.44% (run `load`, tt, 20 samples, schematic), and load_error at the four corners is 0.04 to 0.32%.
+Before step 5 the worst of the 20 samples was 5.38% (sigma 1.44%). With it the worst is 2.97% (sample 20) with a sigma of 0.79% (run `load`, tt, 20 samples, schematic), and 3.97% with a sigma of 0.97% for another draw of 20 (`--seed 2`). load_error at the four corners is 0.01 to 0.11%, replica_pm is 60.9 degrees at ss_cold and bias_pm 67.7 degrees at ff_cold.
 
 ## What is left
 
-Longer loads would bring the worst sample down further (4.9% with 2.15/1.25 units and sixteen MR units, 5.0% with 2.58/1.5 units), but their gate capacitance loads the preamp, and the detector output at ss_hot falls to 0.87 and 0.64 mV. The row is met with 0.6% to spare, and the next step is a lower offset in A2 at the same phase margin, for example a degenerated mirror.
+Longer loads would bring the worst sample down further (4.9% with 2.15/1.25 units and sixteen MR units before step 5), but their gate capacitance loads the preamp, and the detector output at ss_hot falls to 0.87 mV. Note that adding or moving devices in the netlist changes every later draw, so a single worst sample moves by a percent or so between otherwise equal netlists; the sigma is the steadier figure.
