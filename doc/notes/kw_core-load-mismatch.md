@@ -14,8 +14,7 @@ Turning off the mismatch of the op-amps' devices (mm_ok=0 on the instance) broug
 2. CC went from 2 to 3 pF. With the larger mirror the replica loop had 57 degrees at ss_cold and the V-to-I loop 27 to 38 degrees with a 32/4 input pair. At 3 pF they have 67.8 and 68.5 degrees at their worst corners.
 3. V went from 125 to 150 mV, which shrinks every offset relative to V.
 4. MR went from four units to twelve, fed by twelve mirror units (MPR 96/1), with MXR and RXR scaled to its current. MR's own threshold error falls with its area, at 160 uA more supply current than the first cut's four units.
-
-5. M3 and M4 got 5 kohm of rppd in their sources (25 mV at 5 uA), which divides the mirror's share of the offset by about 1.7 without the long devices' loss of Vgs. M6 is left without it, and the 25 mV that X then lacks costs under 0.2% of load error at the corners. With 10 kohm the worst sample fell a little further, but MCS lost its 100 mV at ss_hot, and 10 kohm under M6 as well cut the phase margins to 35 and 38 degrees.
+5. M3 and M4 got 5 kohm of rppd in their sources (25 mV at 5 uA), which divides the mirror's share of the offset by about 1.7 without the long devices' loss of Vgs. M6 is left without it, and the 25 mV that X then lacks costs under 0.2% of load error at the corners. With 10 kohm the worst sample fell a little further, but M4 came within 95 mV of its edge at ss_hot, and 10 kohm under M6 as well cut the phase margins to 35 and 38 degrees.
 
 Two changes did not help and were dropped. A 32/4 input pair in A1 and A2 left the offset unchanged (the mirror dominates) and cut the V-to-I phase margin to 27 degrees at 2 pF. Two or four MP0 units with R1 scaled down to match left the worst sample at 5.5 to 5.6%.
 
