@@ -37,17 +37,17 @@ Twelve units a side in place of eight (pair 60/0.5, tail 24 units, degeneration 
 
 ## Result
 
-The design keeps V = 150 mV, eight load units of 1.72/1 a side and twelve MR units, with RGA and RGB at 5 kohm for noise (kw_det-noise-at-150mv.md). The det bench gives (schematic, -58 dBm):
+The design keeps V = 150 mV, eight load units of 1.72/1 a side and twelve MR units, with RGA and RGB at 5 kohm for noise (kw_det-noise-at-150mv.md) and A2's degenerated mirror (kw_core-load-mismatch.md). The det bench gives (schematic, -58 dBm):
 
 | Run | det_mv | rf_mv |
 |---|---|---|
-| tt | 2.57 | 18.60 |
-| ss_hot | 1.05 | 17.09 |
-| ss_cold | 8.92 | 19.10 |
-| ff_cold | 5.71 | 19.89 |
-| ff_cold at 85 C and 1.08 V (ff MOS, bcs passives) | 0.64 | 16.87 |
-| tt at 85 C and 1.08 V | 0.82 | 16.76 |
-| ss_hot at -20 C and 1.32 V (ss MOS, wcs passives) | 10.22 | 20.42 |
+| tt | 2.65 | 18.66 |
+| ss_hot | 1.08 | 17.14 |
+| ss_cold | 9.17 | 19.15 |
+| ff_cold | 5.94 | 19.96 |
+| ff_cold at 85 C and 1.08 V (ff MOS, bcs passives) | 0.65 | 16.90 |
+| tt at 85 C and 1.08 V | 0.83 | 16.81 |
+| ss_hot at -20 C and 1.32 V (ss MOS, wcs passives) | 10.61 | 20.50 |
 
 det_out is met at the four corners. At the hot, low-supply crossings it is not: the bcs rppd lowers Ron = V*R1/VREF and with it raises Vx, on top of the low mobility at 85 C, and the first cut gave 0.47 mV there.
 
@@ -57,8 +57,8 @@ Each was run with `signoff sim signoff/kaowake.toml det --corner ff_cold --at te
 
 | Attempt | det_mv | Why it was not kept |
 |---|---|---|
-| 1: V at 150 mV and load unit 1.72/1 (the design) | 0.64 | kept; op_edge at ss_cold holds W/L |
+| 1: V at 150 mV and load unit 1.72/1 (the design) | 0.65 | kept; op_edge at ss_cold holds W/L |
 | 2: V at 200 mV, load unit 1.11/1 | 0.75 | the baseband's input devices come within 67 mV of their edge at ss_hot |
 | 3: half the pair's degeneration (RSA, RSB 150 ohm) | 0.67 | 5%, and the pair's offset moves the loads' currents more |
 
-The crossing stays short with 0.64 mV. Closing it needs the loads' Vx to stop following the rppd and the mobility, for example a loop that sets V itself in proportion to the unit's overdrive, which is outside the present architecture.
+The crossing stays short with 0.65 mV. Closing it needs the loads' Vx to stop following the rppd and the mobility, for example a loop that sets V itself in proportion to the unit's overdrive, which is outside the present architecture.

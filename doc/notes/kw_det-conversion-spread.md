@@ -38,7 +38,7 @@ So the spread is the load's margin to the triode edge and its gate transconducta
 
 ## After the sizing
 
-With V at 150 mV, the loads at 1.72/1 and RGA and RGB at 5 kohm (runs `det_split`, schematic):
+With V at 150 mV, the loads at 1.72/1 and RGA and RGB at 5 kohm (runs `det_split`, schematic, before A2's mirror was degenerated, which later raised the output by 2 to 3%):
 
 | Corner | RF, mode 0 | Output, mode 0 | All | Load alone | Product | Pair alone |
 |---|---|---|---|---|---|---|

@@ -14,8 +14,8 @@ The blank bench (benches/blank.sp) holds ZERO high for 1 us, releases it with no
 
 | Run | open_mv | blanked_mv | blank_db | release_uv |
 |---|---|---|---|---|
-| blank, tt | 21.09 | 0.0068 | 69.8 | 0.02 |
-| blank, ss_cold | 56.95 | 0.028 | 66.1 | 0.04 |
+| blank, tt | 21.79 | 0.0070 | 69.9 | 0.02 |
+| blank, ss_cold | 57.71 | 0.029 | 65.9 | 0.04 |
 
 Off, the switch adds about 15 fF to RFIN. With C_m at 0.69 pF match_gain fell from 18.28 to 18.06 dB at ff_cold, and C_m at 0.68 pF brings it back to 18.27 dB (run `nf`, four corners, kw_lna-match.md).
 

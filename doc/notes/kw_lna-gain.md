@@ -26,4 +26,4 @@ Two more changes were tried at ss_hot, the worst corner (runs `nf`, `det` and `o
 
 ## Why 16 dB is out of reach
 
-The gain at 400 MHz is (gm/Id)*(I*RL) less the losses at the output. I*RL is held by the headroom of MCS and MCAS at ss_hot, where both sit near 100 mV from their edges, and gm/Id is about 11 at ss_hot for the 100 um device. That gives about 16 dB before the output pole (RL with about 0.45 pF of MCAS drain, wiring and the detector input, 1.3 dB at 400 MHz), the output conductance of MCS (0.9 dB) and the detector's gate bias resistors (0.4 dB). A wider device or a larger load each trades against the match or the headroom, as the three attempts show, and an on-chip inductor is outside the project's device list. The row stays out of reach with 12.85 dB at ss_hot (14.23 dB at ff_cold).
+The gain at 400 MHz is (gm/Id)*(I*RL) less the losses at the output. I*RL is held by the headroom of MCS and MCAS at ss_hot, where both sit near 100 mV from their edges, and gm/Id is about 11 at ss_hot for the 100 um device. That gives about 16 dB before the output pole (RL with about 0.45 pF of MCAS drain, wiring and the detector input, 1.3 dB at 400 MHz), the output conductance of MCS (0.9 dB) and the detector's gate bias resistors (0.4 dB). A wider device or a larger load each trades against the match or the headroom, as the three attempts show, and an on-chip inductor is outside the project's device list. The row stays out of reach with 12.88 dB at ss_hot (14.26 dB at ff_cold, run `nf`).

@@ -23,4 +23,4 @@ A larger coil has a larger parallel resistance (Q*w*L), which is what the voltag
 
 ## Why 20 dB is out of reach
 
-From 50 ohm, a lossless match into a parallel resistance Rp gives RFIN/ANT = sqrt(Rp/50) at best. Here Rp is the coil's Q*w*L (5.65 kohm at 150 nH) in parallel with the preamp's input and RBIAS (about 30 kohm), about 4.8 kohm, so the bound is 19.8 dB before any mismatch. A larger coil raises Rp, but the coil must also resonate with everything at RFIN: C_m's parallel equivalent (about 0.8 pF to lift 50 ohm to 5 kohm) plus the 0.2 pF pad and about 0.19 pF of kw_lna. That total wants a coil near 150 nH, and a larger coil detunes as the third attempt shows. 20 dB needs both a coil Q above 15 and less fixed capacitance on RFIN, which are the board's and the pad's, and it is recorded as out of reach with 18.24 dB at ff_cold.
+From 50 ohm, a lossless match into a parallel resistance Rp gives RFIN/ANT = sqrt(Rp/50) at best. Here Rp is the coil's Q*w*L (5.65 kohm at 150 nH) in parallel with the preamp's input and RBIAS (about 30 kohm), about 4.8 kohm, so the bound is 19.8 dB before any mismatch. A larger coil raises Rp, but the coil must also resonate with everything at RFIN: C_m's parallel equivalent (about 0.8 pF to lift 50 ohm to 5 kohm) plus the 0.2 pF pad and about 0.19 pF of kw_lna. That total wants a coil near 150 nH, and a larger coil detunes as the third attempt shows. 20 dB needs both a coil Q above 15 and less fixed capacitance on RFIN, which are the board's and the pad's, and it is recorded as out of reach with 18.26 dB at ff_cold (run `nf`).
