@@ -1,7 +1,6 @@
 * blank: detector output at -50 dBm with the preamp blanked by ZERO and released
 .include $ROOT/spice/kw_board.spice
 .param pdbm=-50
-.param emf={2*sqrt(2*50*1e-3*pwr(10, pdbm/10))}
 
 * supplies and references
 vdd vdd 0 {vdd}
@@ -14,7 +13,8 @@ vzero zero 0 pwl(0 {vdd} 1u {vdd} 1.01u 0 3u 0 3.01u {vdd})
 
 * CW tone from 2 us
 venv env 0 pwl(0 0 2u 0 2.01u 1)
-bant antsrc 0 v = {emf}*v(env)*sin(2*pi*400e6*time)
+* available power pdbm from 50 ohm: EMF amplitude 2*sqrt(2*50*P)
+bant antsrc 0 v = 2*sqrt(0.1*pwr(10, {pdbm}/10))*v(env)*sin(2*pi*400e6*time)
 rant antsrc ant 50
 
 * match, preamp and core as in kw_core_env, loaded by the baseband

@@ -2,7 +2,6 @@
 .include $ROOT/spice/kw_board.spice
 .include $ROOT/spice/kw_rx.spice
 .param pdbm=-50
-.param emf={2*sqrt(2*50*1e-3*pwr(10, pdbm/10))}
 .csparam vsupply={vdd}
 
 * supplies and references
@@ -45,7 +44,8 @@ venv env 0 pwl(0 0 2u 0 2.01u {b15} 2.5u {b15} 2.51u {b14} 3u {b14} 3.01u {b13} 
 + {b3} 8.5u {b3} 8.51u {b2} 9u {b2} 9.01u {b1} 9.5u {b1} 9.51u {b0} 10u {b0} 10.01u 0)
 
 * antenna: 400 MHz carrier from 50 ohm, the attenuator joins ANT
-bant antsrc 0 v = {emf}*v(env)*sin(2*pi*400e6*time)
+* available power pdbm from 50 ohm: EMF amplitude 2*sqrt(2*50*P)
+bant antsrc 0 v = 2*sqrt(0.1*pwr(10, {pdbm}/10))*v(env)*sin(2*pi*400e6*time)
 rant antsrc ant 50
 xmatch ant rfin 0 kw_match
 rtestin testin 0 50

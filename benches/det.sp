@@ -2,7 +2,6 @@
 .include $ROOT/spice/kw_board.spice
 .include $ROOT/spice/kw_core_env.spice
 .param pdbm=-58
-.param emf={2*sqrt(2*50*1e-3*pwr(10, pdbm/10))}
 
 * supplies and references
 vdd vdd 0 {vdd}
@@ -12,7 +11,8 @@ xrefs v vref kw_refs
 
 * CW tone from 1 us, with a 10 ns edge
 venv env 0 pwl(0 0 1u 0 1.01u 1)
-bant antsrc 0 v = {emf}*v(env)*sin(2*pi*400e6*time)
+* available power pdbm from 50 ohm: EMF amplitude 2*sqrt(2*50*P)
+bant antsrc 0 v = 2*sqrt(0.1*pwr(10, {pdbm}/10))*v(env)*sin(2*pi*400e6*time)
 rant antsrc ant 50
 
 * match, preamp and core, loaded by the baseband

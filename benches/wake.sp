@@ -2,7 +2,6 @@
 .include $ROOT/spice/kw_board.spice
 .include $ROOT/spice/kw_rx.spice
 .param pdbm=-50
-.param emf={2*sqrt(2*50*1e-3*pwr(10, pdbm/10))}
 
 * The word repeats back to back, each copy starting at lag + n*8 us. lag places the fall
 * of ZERO inside a one. With restart = 1 the receiver starts enabled and EN is low for
@@ -28,7 +27,8 @@ bpos pos 0 v = v(slot) - 16*floor(v(slot)/16)
 benv env 0 v = floor({word}/pow(2, 15 - v(pos))) - 2*floor({word}/pow(2, 16 - v(pos)))
 
 * antenna: 400 MHz carrier from 50 ohm
-bant antsrc 0 v = {emf}*v(env)*sin(2*pi*400e6*time)
+* available power pdbm from 50 ohm: EMF amplitude 2*sqrt(2*50*P)
+bant antsrc 0 v = 2*sqrt(0.1*pwr(10, {pdbm}/10))*v(env)*sin(2*pi*400e6*time)
 rant antsrc ant 50
 xmatch ant rfin 0 kw_match
 rtestin testin 0 50
