@@ -1,4 +1,4 @@
-kaowake baseband: trip point, gain, pole and supply current of kw_bb
+kaowake baseband: threshold referred to A - B, gain, pole and supply current of kw_bb
 
 .include $ROOT/spice/kw_board.spice
 
@@ -17,12 +17,12 @@ rb b inn 830
 ca inp 0 0.1p
 cb inn 0 0.1p
 
-* IB sink of kw_core and the threshold current
+* IB sink of kw_core and the host's threshold current
 iib ib 0 20u
-* the threshold current of kw_board.spice: trip about 4.0 mV at tt
 iith ith 0 {ith_host}
 
-xbb inp inn outp outn ith ib en vdd 0 kw_bb
+xbb inp inn outp outn ith ib en zero vdd 0 kw_bb
+czero zero 0 0.3p
 
 * comparator inputs as the load, held in reset
 rclk clk 0 1k
@@ -30,30 +30,31 @@ xcmp outp outn clk en dout vddc 0 kw_cmp
 
 .control
 set num_threads=1
-save v(outp) v(outn) i(vdd)
+save v(outp) v(outn) v(xbb.refh) v(xbb.refl) i(vdd)
 
+* the references after ZERO has fallen (the delay capacitor is open at DC)
 op
-let vcm_out = (v(outp) + v(outn))/2
-print vcm_out
+let threshold_mv = 1e3*(v(xbb.refh) - v(xbb.refl))
+let vcm_cmp = (v(outp) + v(outn))/2
+print threshold_mv vcm_cmp
 
-dc vd -10m 10m 0.02m
-let vout = v(outp) - v(outn)
-meas dc trip_v when vout=0
-let trip_mv = 1e3*trip_v
-print trip_mv
-
-ac dec 50 1k 1g
+* gain from A - B to OUTP - OUTN, far above the leaks' corner and below the pole
+ac dec 50 10k 1g
 let vout_mag = mag(v(outp) - v(outn))
 let vout_db = db(v(outp) - v(outn))
-meas ac gain find vout_mag at=1k
-meas ac low_db find vout_db at=1k
-let corner_db = low_db - 3.0103
+meas ac gain find vout_mag at=100k
+meas ac mid_db find vout_db at=100k
+let corner_db = mid_db - 3.0103
 meas ac pole_hz when vout_db=corner_db fall=1
 let pole_mhz = 1e-6*pole_hz
 print pole_mhz
 
-tran 1n 2u
-meas tran idd_a avg i(vdd) from=1u to=2u
+* threshold over the gain
+let trip_mv = op1.threshold_mv/gain
+print trip_mv
+
+tran 1n 12u
+meas tran idd_a avg i(vdd) from=10u to=12u
 let idd_ua = -1e6*idd_a
 print idd_ua
 .endc

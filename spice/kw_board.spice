@@ -1,10 +1,10 @@
 * kw_board: antenna match on the board and the host's threshold current, outside the IP
 * (hand-written)
 
-* threshold current the host draws out of ITH: trip = n*ITH*Rs at A - B with Rs = 750 ohm
-* and n = 1.14, about 4.0 mV at tt, above the offset of the mismatch samples and under a
-* one at -50 dBm at ss_hot (doc/notes/kw_det-sensitivity.md)
-.param ith_host=4.6u
+* threshold current the host draws out of ITH: kw_bb copies 8*ITH through Rth, so the
+* comparator's references differ by about 3.6 mV and the trip lies near 0.4 mV at A - B at tt
+* (bbtrip, doc/notes/kw_bb-coupling.md)
+.param ith_host=2u
 
 * references V and VREF from the host, each through 1 kohm of source resistance
 .param v_host=0.125 vref_host=0.2
