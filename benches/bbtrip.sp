@@ -36,16 +36,21 @@ save v(outp) v(outn) v(xbb.refh) v(xbb.refl) i(vdd)
 op
 let threshold_mv = 1e3*(v(xbb.refh) - v(xbb.refl))
 let vcm_cmp = (v(outp) + v(outn))/2
-print threshold_mv vcm_cmp
+let shift_mv = 1e3*(vcm_cmp - (v(xbb.refh) + v(xbb.refl))/2)
+print threshold_mv vcm_cmp shift_mv
 
-* gain from A - B to OUTP - OUTN, far above the leaks' corner and below the pole
-ac dec 50 10k 1g
+* gain from A - B to OUTP - OUTN, far above the leaks' corner and below the pole, and the
+* leaks' time constant from the low corner
+ac dec 50 1 1g
 let vout_mag = mag(v(outp) - v(outn))
 let vout_db = db(v(outp) - v(outn))
 meas ac gain find vout_mag at=100k
 meas ac mid_db find vout_db at=100k
 let corner_db = mid_db - 3.0103
 meas ac pole_hz when vout_db=corner_db fall=1
+meas ac leak_hz when vout_db=corner_db rise=1
+let leak_us = 1e6/(2*pi*leak_hz)
+print leak_us
 let pole_mhz = 1e-6*pole_hz
 print pole_mhz
 

@@ -9,24 +9,26 @@ ren enr en 50
 vclk clkr 0 PULSE(0 {vdd} 125n 0.2n 0.2n 62.3n 125n)
 rclk clkr clk 50
 
-* inputs around 0.3 V through 1 kohm, changed 40 ns before each rising edge
-* (the PWLs follow the sequence of benches/gen/cmp_sequence.py, half the difference each side of 0.3 V)
+* inputs around 0.4 V, the level of kw_bb's references, through 1 kohm, changed 40 ns before
+* each rising edge (the PWLs are typed out by benches/gen/cmp_sequence.py)
 * decision k (rising edge k+1) sees INP - INN in mV:
 * +1 -1 +1 +1 -1 -1 +1 -1 +50 -1 -50 +1 +1 -1 +1 -1 -50 -1 +50 +1
 vp ap 0 PWL(
-+ 0n 0.3005 210n 0.3005 211n 0.2995 335n 0.2995 336n 0.3005 585n 0.3005
-+ 586n 0.2995 835n 0.2995 836n 0.3005 960n 0.3005 961n 0.2995 1085n 0.2995
-+ 1086n 0.3250 1210n 0.3250 1211n 0.2995 1335n 0.2995 1336n 0.2750 1460n 0.2750
-+ 1461n 0.3005 1710n 0.3005 1711n 0.2995 1835n 0.2995 1836n 0.3005 1960n 0.3005
-+ 1961n 0.2995 2085n 0.2995 2086n 0.2750 2210n 0.2750 2211n 0.2995 2335n 0.2995
-+ 2336n 0.3250 2460n 0.3250 2461n 0.3005)
++ 0n 0.4005 210n 0.4005 211n 0.3995 335n 0.3995 336n 0.4005 460n 0.4005
++ 461n 0.4005 585n 0.4005 586n 0.3995 710n 0.3995 711n 0.3995 835n 0.3995
++ 836n 0.4005 960n 0.4005 961n 0.3995 1085n 0.3995 1086n 0.4250 1210n 0.4250
++ 1211n 0.3995 1335n 0.3995 1336n 0.3750 1460n 0.3750 1461n 0.4005 1585n 0.4005
++ 1586n 0.4005 1710n 0.4005 1711n 0.3995 1835n 0.3995 1836n 0.4005 1960n 0.4005
++ 1961n 0.3995 2085n 0.3995 2086n 0.3750 2210n 0.3750 2211n 0.3995 2335n 0.3995
++ 2336n 0.4250 2460n 0.4250 2461n 0.4005)
 vn an 0 PWL(
-+ 0n 0.2995 210n 0.2995 211n 0.3005 335n 0.3005 336n 0.2995 585n 0.2995
-+ 586n 0.3005 835n 0.3005 836n 0.2995 960n 0.2995 961n 0.3005 1085n 0.3005
-+ 1086n 0.2750 1210n 0.2750 1211n 0.3005 1335n 0.3005 1336n 0.3250 1460n 0.3250
-+ 1461n 0.2995 1710n 0.2995 1711n 0.3005 1835n 0.3005 1836n 0.2995 1960n 0.2995
-+ 1961n 0.3005 2085n 0.3005 2086n 0.3250 2210n 0.3250 2211n 0.3005 2335n 0.3005
-+ 2336n 0.2750 2460n 0.2750 2461n 0.2995)
++ 0n 0.3995 210n 0.3995 211n 0.4005 335n 0.4005 336n 0.3995 460n 0.3995
++ 461n 0.3995 585n 0.3995 586n 0.4005 710n 0.4005 711n 0.4005 835n 0.4005
++ 836n 0.3995 960n 0.3995 961n 0.4005 1085n 0.4005 1086n 0.3750 1210n 0.3750
++ 1211n 0.4005 1335n 0.4005 1336n 0.4250 1460n 0.4250 1461n 0.3995 1585n 0.3995
++ 1586n 0.3995 1710n 0.3995 1711n 0.4005 1835n 0.4005 1836n 0.3995 1960n 0.3995
++ 1961n 0.4005 2085n 0.4005 2086n 0.4250 2210n 0.4250 2211n 0.4005 2335n 0.4005
++ 2336n 0.3750 2460n 0.3750 2461n 0.3995)
 rp ap inp 1k
 rn an inn 1k
 

@@ -13,11 +13,11 @@ P = sizes(dict(
     ith_w="4u", ith_l="4u", ref_ng=8, replica_ng=1,
     rs_w="4e-6", rs_l="11.3e-6",
     rl_w="4e-6", rl_l="460e-6",
-    cf_w="17e-6", cf_l="17e-6",
+    cf_w="13e-6", cf_l="13e-6",
     cc_w="115e-6", cc_l="116e-6",
     rth_w="4e-6", rth_l="3.2e-6",
     rcm_w="1e-6", rcm_l="90e-6",
-    leak_units=24,
+    leak_units=28,
     delay_w="0.5e-6", delay_l="192e-6", delay_segments=10,
     cd_w="84.5e-6", cd_l="84.5e-6",
 ), sys.argv[2:])
@@ -73,7 +73,7 @@ s.mos("pmos", "MIL", 1800, -500, d="VGL", g="ITH", s="VDD", b="VDD", w="2u", l=P
       reason="ITH/2 into the leak replica")
 s.mos("nmos", "MLR", 2100, -500, d="VGL", g="VGL", s="REFL", b="VSS", w=f"{0.15 * 10 * P['replica_ng']:g}u", l="10u",
       ng=10 * P["replica_ng"],
-      reason="ten leak units in parallel, so a leak of 24 units saturates at ITH/480")
+      reason="ten leak units in parallel, so a leak of 28 units saturates at ITH/560")
 
 # leaks, each a string of 0.15/10 units from the coupled node to its reference
 units = P["leak_units"]
@@ -84,7 +84,7 @@ for side, node, reference in (("P", "OUTP", "REFL"), ("N", "OUTN", "REFH")):
         x = 1200 + 300 * (i % 8)
         y = 300 + 150 * (i // 8) + (500 if side == "N" else 0)
         s.mos("nmos", f"ML{side}{i + 1}", x, y, d=drain, g="VGL", s=source, b="VSS", w="0.15u", l="10u",
-              reason="leak about 20 Mohm, 240 um of channel at the replica's overdrive" if i == 0 else "")
+              reason="leak about 25 Mohm, 280 um of channel at the replica's overdrive" if i == 0 else "")
 
 # zeroing switches
 s.mos("nmos", "MZ1", 2400, -200, d="OUTP", g="ZERO", s="REFL", b="VSS", w="1u", l="0.13u",

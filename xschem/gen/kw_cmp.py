@@ -6,7 +6,8 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from sch import Schematic, sizes  # noqa: E402
 
-P = sizes(dict(in_w="48u", in_l="1u", in_ng=8, tail_w="0.5u", tail_ng=1,
+P = sizes(dict(pre_w="96u", pre_l="1u", pre_ng=16, pre_rl_l="230e-6", bias_r_l="290e-6",
+               in_w="48u", in_l="1u", in_ng=8, tail_w="0.5u", tail_ng=1,
                xp_w="8u", xp_l="0.25u", xn_w="8u", xn_l="0.25u", rst_w="1u",
                sk_p="2u", sk_n="0.3u"), sys.argv[2:])
 
@@ -20,19 +21,37 @@ s.mos("pmos", "MC2", 300, -900, d="CKB", g="EN", s="VDD", b="VDD", w="2u", l="0.
 s.mos("nmos", "MC3", 0, -750, d="CKB", g="CLK", s="NC1", b="VSS", w="2u", l="0.13u", reason="stacked pull-down, sized as MC1")
 s.mos("nmos", "MC4", 0, -650, d="NC1", g="EN", s="VSS", b="VSS", w="2u", l="0.13u", reason="stacked pull-down, sized as MC1")
 
-# StrongARM
+# preamp bias from a resistor, off while EN is low
+s.mos("pmos", "MGB", 0, -1300, d="PB", g="PB", s="VDD", b="VDD", w="2u", l="1u",
+      reason="bias diode, about 5 uA through RB")
+s.rppd("RB", 20, -1150, "PB", "NB", "0.5e-6", P["bias_r_l"], reason="RB = 150 kohm")
+s.mos("nmos", "MGE", 0, -1000, d="NB", g="EN", s="VSS", b="VSS", w="1u", l="0.5u", reason="EN switch of the bias")
+
+# preamp: holds the coupled inputs at a steady bias, so they see no clock kickback and a
+# constant gate leakage
+s.mos("pmos", "MGT", 300, -1300, d="PTAIL", g="PB", s="VDD", b="VDD", w="8u", l="1u", ng=4,
+      reason="tail 4 x 5 uA, 2 um fingers as MPB")
+s.mos("pmos", "MG1", 600, -1300, d="PN", g="INP", s="PTAIL", b="VDD", w=P["pre_w"], l=P["pre_l"], ng=P["pre_ng"],
+      reason="96 um2 for 0.32 mV Vth mismatch sigma, the largest term of the offset, and 0.7 pF on the coupled nodes")
+s.mos("pmos", "MG2", 900, -1300, d="PP", g="INN", s="PTAIL", b="VDD", w=P["pre_w"], l=P["pre_l"], ng=P["pre_ng"],
+      reason="matches MG1")
+s.rppd("RG1", 620, -1150, "PP", "VSS", "2e-6", P["pre_rl_l"],
+       reason="30 kohm, 0.3 V out at 10 uA, gain about 6 near weak inversion")
+s.rppd("RG2", 920, -1150, "PN", "VSS", "2e-6", P["pre_rl_l"], reason="matches RG1")
+
+# StrongARM on the preamp outputs
 s.mos("pmos", "MT", 0, -500, d="TAILC", g="CKB", s="VDD", b="VDD", w=P["tail_w"], l="0.13u", ng=P["tail_ng"],
       reason="tail on while CLK is high, kept weak so the pair integrates with high gm/Id")
-s.mos("pmos", "M1", 0, -350, d="X1", g="INP", s="TAILC", b="VDD", w=P["in_w"], l=P["in_l"], ng=P["in_ng"],
-      reason="48 um2 for 0.45 mV Vth mismatch sigma, untrimmed")
-s.mos("pmos", "M2", 300, -350, d="X2", g="INN", s="TAILC", b="VDD", w=P["in_w"], l=P["in_l"], ng=P["in_ng"],
+s.mos("pmos", "M1", 0, -350, d="X1", g="PP", s="TAILC", b="VDD", w=P["in_w"], l=P["in_l"], ng=P["in_ng"],
+      reason="48 um2 for 0.45 mV Vth mismatch sigma, divided by the preamp's gain")
+s.mos("pmos", "M2", 300, -350, d="X2", g="PN", s="TAILC", b="VDD", w=P["in_w"], l=P["in_l"], ng=P["in_ng"],
       reason="matches M1")
 s.mos("pmos", "M3", 0, -200, d="OUTA", g="OUTB", s="X1", b="VDD", w=P["xp_w"], l=P["xp_l"],
-      reason="latch pMOS, its offset reaches the input x0.25")
+      reason="latch pMOS, its offset reaches the StrongARM input x0.25")
 s.mos("pmos", "M4", 300, -200, d="OUTB", g="OUTA", s="X2", b="VDD", w=P["xp_w"], l=P["xp_l"],
       reason="matches M3")
 s.mos("nmos", "M5", 0, -50, d="OUTA", g="OUTB", s="VSS", b="VSS", w=P["xn_w"], l=P["xn_l"],
-      reason="latch nMOS, its offset reaches the input x0.13")
+      reason="latch nMOS, its offset reaches the StrongARM input x0.13")
 s.mos("nmos", "M6", 300, -50, d="OUTB", g="OUTA", s="VSS", b="VSS", w=P["xn_w"], l=P["xn_l"],
       reason="matches M5")
 for i, net in enumerate(["X1", "X2", "OUTA", "OUTB"]):
@@ -63,5 +82,7 @@ s.mos("nmos", "MO2", 1900, 350, d="DOUT", g="QB", s="VSS", b="VSS", w="1u", l="0
 
 s.wire_cap("Cw1", 2200, 200, "CLK", "VSS", "10f", "wire estimate, clock route")
 s.wire_cap("Cw2", 2300, 200, "DOUT", "VSS", "10f", "wire estimate, DOUT route")
+s.wire_cap("Cw3", 2400, 200, "PP", "VSS", "10f", "wire estimate, preamp to StrongARM")
+s.wire_cap("Cw4", 2500, 200, "PN", "VSS", "10f", "wire estimate, preamp to StrongARM")
 
 s.write(sys.argv[1])
