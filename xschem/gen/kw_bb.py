@@ -31,7 +31,7 @@ s.pins([("ipin", "INP"), ("ipin", "INN"), ("opin", "OUTP"), ("opin", "OUTN"),
 s.mos("pmos", "MB", 0, -500, d="IB", g="IB", s="VDD", b="VDD", w=P["bias_w"], l=P["bias_l"], ng=2,
       reason="diode for the 20 uA that kw_core sinks, same 8 um fingers as MT")
 s.mos("pmos", "MT", 300, -500, d="TAIL", g="IB", s="VDD", b="VDD", w=P["tail_w"], l=P["bias_l"], ng=8,
-      reason="tail 3 x IB = 60 uA, Vdsat 0.18 V leaves 0.3 V margin at ss_cold")
+      reason="tail 4 x IB = 80 uA for gm, Vdsat 0.18 V leaves 0.3 V margin at ss_cold")
 s.mos("pmos", "MBK", 600, -500, d="KG", g="IB", s="VDD", b="VDD", w="8u", l=P["bias_l"], ng=1,
       reason="IB/2 = 10 uA into the sink diode")
 s.mos("nmos", "MKD", 900, -500, d="KG", g="KG", s="VSS", b="VSS", w="12u", l=P["sink_l"], ng=2,
@@ -47,17 +47,17 @@ s.rppd("RS2", 320, -330, "TAIL", "S2", P["rs_w"], P["rs_l"], reason="matches RS1
 
 # loads, current bleed and pole
 s.rppd("RL1", 320, 0, "BBP", "VSS", P["rl_w"], P["rl_l"],
-       reason="RL = 20 kohm carries 15 of the 30 uA, gain RL/(Rs + 1/gm) about 9 at 0.3 V out")
+       reason="RL = 30 kohm carries 10 of the 40 uA, so 0.3 V out and a gain near 9")
 s.rppd("RL2", 20, 0, "BBN", "VSS", P["rl_w"], P["rl_l"], reason="matches RL1")
 s.mos("nmos", "MK1", 600, -200, d="BBP", g="KG", s="VSS", b="VSS", w=P["sink_w"], l=P["sink_l"], ng=P["sink_ng"],
-      reason="bleeds 15 uA so RL can double at the same output level, gm/Id 9 keeps its noise under the pair's")
+      reason="bleeds 30 uA so RL can triple at the same output level, L = 6 um for 200 kohm beside RL, gm/Id 10 keeps its noise under the pair's")
 s.mos("nmos", "MK2", 900, -200, d="BBN", g="KG", s="VSS", b="VSS", w=P["sink_w"], l=P["sink_l"], ng=P["sink_ng"],
       reason="matches MK1")
 s.cmim("CF", 600, 0, "BBP", "BBN", P["cf_w"], P["cf_l"],
-       reason="with the comparator's load through C_c, pole 4.2 MHz in the wcs corners")
+       reason="with kw_cmp's 0.7 pF through C_c, pole 4.3 MHz in the wcs corners")
 
 # output coupling
-s.cmim("CC1", 900, 0, "BBP", "OUTP", P["cc_w"], P["cc_l"], reason="C_c = 20 pF, above 10 x the comparator's 1.1 pF and large enough for a 20 Mohm leak")
+s.cmim("CC1", 900, 0, "BBP", "OUTP", P["cc_w"], P["cc_l"], reason="C_c = 20 pF, 29 x kw_cmp's input, so a 400 us leak needs only 20 Mohm")
 s.cmim("CC2", 1200, 0, "BBN", "OUTN", P["cc_w"], P["cc_l"], reason="matches CC1")
 
 # threshold references: OUTP rests on the lower one, so a one must lift OUTP - OUTN by 8*ITH*Rth
@@ -65,8 +65,8 @@ s.mos("pmos", "MI", 1200, -500, d="ITH", g="ITH", s="VDD", b="VDD", w=P["ith_w"]
       reason="ITH diode, L = 4 um for mirror accuracy at 2 uA")
 s.mos("pmos", "MIR", 1500, -500, d="REFH", g="ITH", s="VDD", b="VDD", w=f"{4 * P['ref_ng']}u", l=P["ith_l"], ng=P["ref_ng"],
       reason="8 x ITH = 16 uA keeps the references stiff against C_c while ZERO is high")
-s.rppd("RTH", 1520, -330, "REFH", "REFL", P["rth_w"], P["rth_l"], reason="Rth = 260 ohm, threshold 4.1 mV at the comparator")
-s.rppd("RCM", 1820, -330, "REFL", "VSS", P["rcm_w"], P["rcm_l"], reason="Rcm = 23 kohm sets the comparator input level near 0.4 V")
+s.rppd("RTH", 1520, -330, "REFH", "REFL", P["rth_w"], P["rth_l"], reason="Rth = 226 ohm, threshold 3.6 mV at the comparator, 0.42 mV at A - B")
+s.rppd("RCM", 1820, -330, "REFL", "VSS", P["rcm_w"], P["rcm_l"], reason="Rcm = 22 kohm sets the comparator input level near 0.4 V")
 
 # leak bias: a replica of the leak units at the references' level
 s.mos("pmos", "MIL", 1800, -500, d="VGL", g="ITH", s="VDD", b="VDD", w="2u", l=P["ith_l"],
@@ -88,7 +88,7 @@ for side, node, reference in (("P", "OUTP", "REFL"), ("N", "OUTN", "REFH")):
 
 # zeroing switches
 s.mos("nmos", "MZ1", 2400, -200, d="OUTP", g="ZERO", s="REFL", b="VSS", w="1u", l="0.13u",
-      reason="2 kohm settles C_c in 40 ns, 0.1 fC of injection")
+      reason="2 kohm settles C_c in 40 ns, about 0.5 fC of injection, 25 uV on C_c")
 s.mos("nmos", "MZ2", 2700, -200, d="OUTN", g="ZERO", s="REFH", b="VSS", w="1u", l="0.13u", reason="matches MZ1")
 
 # ZERO: EN delayed by an rppd-MIM time constant
@@ -103,14 +103,14 @@ for i in range(P["delay_segments"]):
     bottom = "DLY" if i == P["delay_segments"] - 1 else f"D{i + 1}"
     s.rppd(f"RD{i + 1}", 900 + 150 * i, 1300, top, bottom, P["delay_w"], P["delay_l"],
            reason="ten 100 kohm segments, 1 Mohm in all" if i == 0 else "")
-s.cmim("CD", 2400, 1300, "DLY", "VSS", P["cd_w"], P["cd_l"], reason="8.4 pF, RC 8.4 us, ZERO falls near 0.69 RC")
+s.cmim("CD", 2400, 1300, "DLY", "VSS", P["cd_w"], P["cd_l"], reason="10.7 pF, RC 10.7 us, ZERO falls near 0.55 RC at the sensing gate's threshold")
 s.mos("pmos", "MS1", 0, 1700, d="ZA", g="DLY", s="VDD", b="VDD", w="1u", l="1u",
       reason="sensing gate, L = 1 um limits the current while DLY ramps through its threshold")
 s.mos("nmos", "MS2", 0, 1850, d="ZA", g="DLY", s="VSS", b="VSS", w="0.5u", l="1u", reason="sensing gate")
 s.mos("pmos", "MS3", 300, 1700, d="ZB", g="ZA", s="VDD", b="VDD", w="1u", l="0.13u", reason="restores the edge")
 s.mos("nmos", "MS4", 300, 1850, d="ZB", g="ZA", s="VSS", b="VSS", w="0.5u", l="0.13u", reason="restores the edge")
 s.mos("pmos", "MS5", 600, 1700, d="ZERO", g="ZB", s="VDD", b="VDD", w="6u", l="0.13u",
-      reason="drives the blanking gate (0.3 pF) in about 1 ns")
+      reason="drives the blanking gate (0.3 pF) and a logic input with edges of a few ns")
 s.mos("nmos", "MS6", 600, 1850, d="ZERO", g="ZB", s="VSS", b="VSS", w="3u", l="0.13u", reason="driver")
 
 # enable
