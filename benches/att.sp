@@ -13,7 +13,7 @@ xrefs v vref kw_refs
 xlna rfin rf iblna en 0 vdd 0 kw_lna
 xcore rf outa outb vg vg pg pg v vref iblna ibbb 0 0 0 0 en vdd 0 kw_core
 ith ith 0 {ith_host}
-xbb outa outb bbp bbn ith ibbb en vdd 0 kw_bb
+xbb outa outb bbp bbn ith ibbb en bbzero vdd 0 kw_bb
 
 * self-test levels from logic
 vatton attonin 0 {vdd}

@@ -22,7 +22,7 @@ ith ith 0 {ith_host}
 xmatch ant rfin 0 kw_match
 xlna rfin rf iblna en zero vdd 0 kw_lna
 xcore rf outa outb vg vg pg pg v vref iblna ibbb 0 0 0 0 en vdd 0 kw_core
-xbb outa outb bbp bbn ith ibbb en vdd 0 kw_bb
+xbb outa outb bbp bbn ith ibbb en bbzero vdd 0 kw_bb
 
 .control
 set num_threads=1

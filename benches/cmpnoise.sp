@@ -24,6 +24,11 @@ rant ant 0 50
 iab outa outb dc 0 ac 1
 xrx ant outa outb cmpp cmpn v vref ith en vdd 0 noise_rx
 
+* Estimate: the switches sample the baseband's whole output noise when ZERO falls, and
+* .noise cannot see the switches' own kT/C, so the kT/C of the two 20 pF coupling
+* capacitors is added, taken at 85 C for every corner.
+.csparam ktc_uv={1e6*sqrt(2*1.380649e-23*358/20e-12)}
+
 .control
 set num_threads=1
 
@@ -43,9 +48,7 @@ let wide_uv = 1e6*onoise_total
 let noise_uv = noise2.band_uv/ac1.gain
 print noise_uv
 
-* Estimate: the switches sample the baseband's whole output noise when ZERO falls, and
-* .noise cannot see the switches' own kT/C, so the coupled nodes' kT/C is added.
-.csparam ktc_uv={1e6*sqrt(2*1.380649e-23*(273.15+temper)/cc_est)}
+* frozen noise, an estimate
 let frozen_uv = sqrt(wide_uv^2 + ktc_uv^2)/ac1.gain
 print frozen_uv
 .endc

@@ -34,11 +34,12 @@ def figures(columns, vdd):
     results = {f"settle_{name}_us": 1e6 * (value - EN_RISE) for name, value in settled.items()}
     zero_us = 1e6 * (zero_fall(time, columns["zero"], vdd) - EN_RISE)
 
-    # The zeroing stores what the baseband gives when ZERO falls, so A - B and the
-    # comparator inputs must be settled before it. A comparator input that still moves
-    # after ZERO falls shows here as a negative lead.
+    # The zeroing stores what the baseband gives when ZERO falls, so A - B must have
+    # settled before it, and the comparator inputs must not move after it for longer than
+    # the release's own step (switch charge and the preamp's unblanking).
     results["zero_us"] = zero_us
-    results["zero_lead_us"] = zero_us - max(results["settle_det_us"], results["settle_cmp_us"])
+    results["zero_lead_us"] = zero_us - results["settle_det_us"]
+    results["release_us"] = max(0.0, results["settle_cmp_us"] - zero_us)
     results["settle_us"] = max(zero_us, *(results[f"settle_{name}_us"] for name in BANDS))
     return results
 

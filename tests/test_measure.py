@@ -148,14 +148,15 @@ def test_settle_time_fails_when_still_moving():
         measure.settle_time(time, ramp, [2e-6, 5e-6, 9e-6, 9.5e-6], 1e-9)
 
 
-def startup_file(path, zero_fall, cmp_tau=0.5e-6, cmp_step=0.0):
+def startup_file(path, zero_fall, cmp_tau=0.5e-6, cmp_step=0.0, release_tau=0.5e-6):
     from kaowake import startup
     time = np.arange(0, 15e-6, 1e-9)
     tau = {"vg": 0.3e-6, "det": 1e-6, "cmp": cmp_tau}
     rise = np.clip(time - startup.EN_RISE, 0, None)
     columns = {name: 0.05 * np.exp(-rise / value) for name, value in tau.items()}
     # a comparator input that steps when ZERO falls
-    columns["cmp"] = columns["cmp"] + np.where(time > startup.EN_RISE + zero_fall, cmp_step, 0.0)
+    after = np.clip(time - startup.EN_RISE - zero_fall, 0, None)
+    columns["cmp"] = columns["cmp"] + np.where(after > 0, cmp_step * np.exp(-after / release_tau), 0.0)
     columns["zero"] = np.where((time > startup.EN_RISE) & (time < startup.EN_RISE + zero_fall), 1.2, 0.0)
     columns["zero"][time <= startup.EN_RISE] = 1.2
     names = ("vg", "det", "cmp", "zero")
@@ -177,6 +178,7 @@ def test_startup_known_answer(tmp_path, capsys):
     assert 6.2 < figures["settle_det_us"] < 6.2 + 0.126
     assert figures["zero_us"] == pytest.approx(7.0, abs=0.01)
     assert 0.67 < figures["zero_lead_us"] < 0.81
+    assert figures["release_us"] == 0
     assert figures["settle_us"] == pytest.approx(7.0, abs=0.01)
 
     # ZERO before det has settled: the chain is ready only when det is
@@ -185,10 +187,12 @@ def test_startup_known_answer(tmp_path, capsys):
     assert 6.2 < figures["settle_us"] < 6.2 + 0.126
 
 
-def test_startup_comparator_moving_after_zero_leads_negative(tmp_path, capsys):
-    figures = startup_figures(capsys, startup_file(tmp_path / "c.dat", 7e-6, cmp_step=2e-3))
-    assert figures["settle_cmp_us"] > 7.0
-    assert figures["zero_lead_us"] < 0
+def test_startup_comparator_moving_after_zero_shows_release_time(tmp_path, capsys):
+    # the comparator input settles with 0.5 us and steps by 2 mV when ZERO falls at 7 us:
+    # 2 mV*exp(-t/0.5 us) is inside 0.5 mV after 0.69 us, read on the next edge
+    figures = startup_figures(capsys, startup_file(tmp_path / "c.dat", 7e-6, cmp_step=2e-3, release_tau=0.5e-6))
+    assert 0.69 < figures["release_us"] < 0.69 + 0.126
+    assert figures["settle_us"] == pytest.approx(7.0 + figures["release_us"], abs=0.01)
 
 
 def test_startup_fails_without_data_or_zero(tmp_path):

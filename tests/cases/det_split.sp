@@ -29,7 +29,7 @@ ith ith 0 {ith_host}
 xmatch ant rfin 0 kw_match
 xlna rfin rf iblna en 0 vdd 0 kw_lna
 xcore rfp rfl outa outb vg vg pg pg v vref iblna ibbb 0 0 0 0 en vdd 0 kw_core_split
-xbb outa outb bbp bbn ith ibbb en vdd 0 kw_bb
+xbb outa outb bbp bbn ith ibbb en bbzero vdd 0 kw_bb
 
 .control
 set num_threads=1
