@@ -6,9 +6,9 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from sch import Schematic, sizes  # noqa: E402
 
-P = sizes(dict(pre_w="96u", pre_l="1u", pre_ng=16, pre_rl_l="230e-6", bias_r_l="290e-6",
+P = sizes(dict(pre_w="128u", pre_l="1.5u", pre_ng=16, pre_rl_l="230e-6", bias_r_l="290e-6",
                in_w="48u", in_l="1u", in_ng=8, tail_w="0.5u", tail_ng=1,
-               xp_w="8u", xp_l="0.25u", xn_w="8u", xn_l="0.25u", rst_w="1u",
+               xp_w="16u", xp_l="0.5u", xn_w="16u", xn_l="0.5u", rst_w="1u",
                sk_p="2u", sk_n="0.3u"), sys.argv[2:])
 
 s = Schematic("xschem/gen/kw_cmp.py")
@@ -32,7 +32,7 @@ s.mos("nmos", "MGE", 0, -1000, d="NB", g="EN", s="VSS", b="VSS", w="1u", l="0.5u
 s.mos("pmos", "MGT", 300, -1300, d="PTAIL", g="PB", s="VDD", b="VDD", w="8u", l="1u", ng=4,
       reason="tail 4 x 5 uA, 2 um fingers as MPB")
 s.mos("pmos", "MG1", 600, -1300, d="PN", g="INP", s="PTAIL", b="VDD", w=P["pre_w"], l=P["pre_l"], ng=P["pre_ng"],
-      reason="96 um2 for 0.32 mV Vth mismatch sigma, the largest term of the offset, and 0.7 pF on the coupled nodes")
+      reason="192 um2 for 0.22 mV Vth mismatch sigma, the largest term of the offset; its input capacitance sits in the baseband pole")
 s.mos("pmos", "MG2", 900, -1300, d="PP", g="INN", s="PTAIL", b="VDD", w=P["pre_w"], l=P["pre_l"], ng=P["pre_ng"],
       reason="matches MG1")
 s.rppd("RG1", 620, -1150, "PP", "VSS", "2e-6", P["pre_rl_l"],
@@ -43,15 +43,15 @@ s.rppd("RG2", 920, -1150, "PN", "VSS", "2e-6", P["pre_rl_l"], reason="matches RG
 s.mos("pmos", "MT", 0, -500, d="TAILC", g="CKB", s="VDD", b="VDD", w=P["tail_w"], l="0.13u", ng=P["tail_ng"],
       reason="tail on while CLK is high, kept weak so the pair integrates with high gm/Id")
 s.mos("pmos", "M1", 0, -350, d="X1", g="PP", s="TAILC", b="VDD", w=P["in_w"], l=P["in_l"], ng=P["in_ng"],
-      reason="48 um2 for 0.45 mV Vth mismatch sigma, divided by the preamp's gain")
+      reason="48 um2 with 8 um2 latch devices, about 0.6 mV sigma in all, divided by the preamp's gain")
 s.mos("pmos", "M2", 300, -350, d="X2", g="PN", s="TAILC", b="VDD", w=P["in_w"], l=P["in_l"], ng=P["in_ng"],
       reason="matches M1")
 s.mos("pmos", "M3", 0, -200, d="OUTA", g="OUTB", s="X1", b="VDD", w=P["xp_w"], l=P["xp_l"],
-      reason="latch pMOS, its offset reaches the StrongARM input x0.25")
+      reason="latch pMOS, 8 um2, its offset reaches the StrongARM input about four times smaller")
 s.mos("pmos", "M4", 300, -200, d="OUTB", g="OUTA", s="X2", b="VDD", w=P["xp_w"], l=P["xp_l"],
       reason="matches M3")
 s.mos("nmos", "M5", 0, -50, d="OUTA", g="OUTB", s="VSS", b="VSS", w=P["xn_w"], l=P["xn_l"],
-      reason="latch nMOS, its offset reaches the StrongARM input x0.13")
+      reason="latch nMOS, 8 um2, its offset reaches the StrongARM input about eight times smaller")
 s.mos("nmos", "M6", 300, -50, d="OUTB", g="OUTA", s="VSS", b="VSS", w=P["xn_w"], l=P["xn_l"],
       reason="matches M5")
 for i, net in enumerate(["X1", "X2", "OUTA", "OUTB"]):

@@ -22,7 +22,7 @@ is stored on C_c. ZERO is EN delayed by an rppd-MIM time constant.
 
 | Group | Size | Reason |
 |---|---|---|
-| C_c (CC1, CC2) | 115 x 116 um, 20 pF | 29 times kw_cmp's 0.7 pF input, and large enough that the leak can be as low as 20 Mohm |
+| C_c (CC1, CC2) | 115 x 116 um, 20 pF | 16 times kw_cmp's 1.26 pF input, and large enough that the leak can be as low as 20 Mohm |
 | Leaks (MLP, MLN) | 28 units of 0.15/10 um in series each | about 25 Mohm near zero bias, saturating at ITH/560 = 3.6 nA |
 | Leak replica (MLR) | 10 units in parallel, ITH/2 = 1 uA, source on REFL | sets the leaks' gate so their overdrive tracks the MOS corner |
 | References (MIR, RTH, RCM) | 8 x ITH = 16 uA, Rth = 226 ohm (4/3.2 um), Rcm = 22 kohm (1/90 um) | threshold 3.6 mV at the comparator, level near 0.4 V |
@@ -31,7 +31,7 @@ is stored on C_c. ZERO is EN delayed by an rppd-MIM time constant.
 | ZERO buffer (MS1 to MS6) | sensing gate 1/1 and 0.5/1 um, then 1/0.5 and 6/3 um inverters | the long sensing gate keeps its current small while DLY ramps |
 
 The leaks set the coupling's low corner. A word of 16 ones lasts 8 us, so a droop of 2%
-or less needs a time constant of 400 us. On 20 pF plus the comparator's 0.7 pF that is
+or less needs a time constant of 400 us. On 20 pF plus the comparator's 1.3 pF that is
 about 20 Mohm, which no rppd of sane length gives. A string of minimum-width nMOS units
 with its gate held at the overdrive of a replica does. The replica carries ITH/2 through
 ten units in parallel with its source on REFL, so each string of 28 units has the same

@@ -6,14 +6,16 @@ We place the slow corners just above 4 MHz, since the lower edge guards the inte
 
 ## After the coupling
 
-With the AC-coupled decision the pole falls inside 4 to 5 MHz at the four corners:
-bbtrip gives pole_mhz = 4.59 (tt), 4.36 (ss_hot), 4.34 (ss_cold) and 4.83 (ff_cold),
-schematic. About half of the pole capacitance is now kw_cmp's preamp input seen through
-C_c (0.7 pF per side), CF is 13 um square (0.25 pF) and RL is 30 kohm. The preamp's
-input capacitance is mostly Miller capacitance of its pair, which grows with the
-preamp's gain, and that gain is highest at the cold and fast corners, where RL and CF
-are lowest. The two spreads partly cancel.
+With the AC-coupled decision the pole falls inside 4 to 5 MHz at the four corners and
+at the fast, hot, low-supply crossing (bbtrip, schematic; figures in
+kw_bb-coupling.md). RL is 30 kohm, CF is 7 um square (0.07 pF), and most of the pole
+capacitance is now kw_cmp's preamp input (1.26 pF at tt) seen through C_c. That input
+capacitance is largely Miller capacitance of the preamp pair, which grows with the
+preamp's gain, and the gain is highest at the cold and fast corners, where RL and CF
+are lowest. The two spreads partly cancel, so the pole spans 1.17:1 over the corners
+and the crossing instead of 1.52:1.
 
-The crossing of ff MOS with bcs passives at 85 C and 1.08 V gives 5.36 MHz (bbtrip,
-schematic), because there the preamp's gain is low while RL*CF is at its lowest. That
-crossing is kept as row bb_pole_high_crossing.
+The margin is small at both ends: 3% above 4 MHz at ss_cold and 3.5% under 5 MHz at
+ff MOS with bcs passives, 85 C and 1.08 V. That crossing is kept as row
+bb_pole_high_crossing. The cancellation depends on the preamp, so a change of the
+preamp's pair or load needs CF retuned against both rows.

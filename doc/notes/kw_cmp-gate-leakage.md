@@ -21,4 +21,6 @@ of zeros. A pair large enough for 0.4 mV of offset doubles both.
 
 Fix: kw_cmp now has a continuous preamp in front of the StrongARM (see
 kw_cmp-kickback.md). Its input pair runs at a fixed bias with about 0.45 V across the
-gate oxide, and draws a constant current that does not depend on the decision.
+gate oxide and draws a steady current that does not depend on the decision. It lifts
+both coupled nodes above their references by 2 to 11 mV over the corners (bbtrip,
+shift_mv), which is common mode; kw_bb-coupling.md gives the differential part.

@@ -13,12 +13,11 @@ ZERO froze whatever phase it met. After the release OUTP - OUTN swung by +-17 mV
 within each period and did not return by the next edge, so the decision depended on
 the previous one.
 
-Fix: a continuous preamp between the inputs and the StrongARM. A pMOS pair (96 um2
-each, 20 uA tail from a resistor bias gated by EN) with 30 kohm rppd loads gives a gain
-of about 6 and holds its inputs at a fixed bias, so the coupled nodes see only its
-steady gate current and Miller capacitance. The StrongARM kicks the preamp outputs,
-which settle through 30 kohm and 0.5 pF in about 15 ns. The first cut's StrongARM
-(48 um2 pair, 0.87 mV sigma) sits behind the gain and adds about 0.15 mV. With the
-preamp the same bench gives a kickback figure (largest step of OUTP - OUTN between the
-instants 2 ns before consecutive edges, less the ramp) of 18 uV at tt, and the trip
-point lies within 16 uV of the threshold over the gain.
+Fix: a continuous preamp between the inputs and the StrongARM. Its pMOS pair runs at a
+fixed bias from a 20 uA tail (a resistor bias gated by EN) into 30 kohm rppd loads, a
+gain of 4 to 6, so the coupled nodes see only its steady gate current and its input
+capacitance. The StrongARM kicks the preamp outputs instead, which settle through
+30 kohm well within the reset half-cycle. Bench `offset` prints a kickback figure, the
+largest step of OUTP - OUTN between the instants 2 ns before consecutive clock edges,
+less the ramp's own step. It was 2.3 uV at tt with the first preamp (96/1 um), against
+several mV before the fix. The sizes that set the offset are in kw_cmp-offset.md.

@@ -15,20 +15,22 @@ Eight mismatch samples at tt with a ramp of 0.1 mV per clock gave a sigma of 0.8
 
 ## With the preamp
 
-For the AC-coupled decision the offset referred to A - B must stay within 0.15 mV at
-3 sigma after zeroing, so the comparator needs about 0.4 mV sigma behind a baseband
-gain of 9. Enlarging the StrongARM pair to 96 um2 and its latch devices to 8 um2 gave
-0.36 mV in eight samples at tt (a scratch ramp bench, schematic), but the pair then
-loaded the coupled nodes with its gate leakage and kickback (kw_cmp-gate-leakage.md,
-kw_cmp-kickback.md). kw_cmp now has a preamp with a 96 um2 pMOS pair (0.32 mV Vth
-sigma) and a gain of about 6, in front of the first cut's StrongARM, whose 0.87 mV
-shrinks to about 0.15 mV at the preamp's input. The sum is about 0.36 mV.
+For the AC-coupled decision the chain offset after zeroing must stay within 0.15 mV at
+3 sigma referred to A - B, so the comparator needs about 0.4 mV sigma behind a
+baseband gain of 8.5. Bench `offset` reads it directly: the trip point less the
+threshold over the gain, over 20 mismatch samples (schematic). The steps are below.
 
-A 192 um2 preamp pair would bring this to 0.27 mV, but its 1.3 pF input capacitance
-(against 0.7 pF) pulled the baseband pole to 2.9 MHz at tt through C_c (bbtrip,
-schematic), below the 4 MHz that the decision needs.
+| Comparator | Result |
+|---|---|
+| StrongARM alone, pair 96 um2, latch devices 8 um2 | 0.36 mV sigma in eight samples at tt (scratch ramp bench), but the pair's gate leakage and kickback disturbed the coupled nodes (kw_cmp-gate-leakage.md, kw_cmp-kickback.md) |
+| Preamp 96/1 um, first cut's StrongARM (pair 48 um2, latch 2 um2) | offset: 3 sigma from -0.139 to 0.124 mV at tt, -0.166 to 0.148 mV at ss_hot, where the preamp's gain is lowest |
+| Preamp 192/1 um | 1.3 pF on the coupled nodes, baseband pole 2.9 MHz at tt (bbtrip) |
+| Preamp 96/1 um, StrongARM pair 96 um2 and latch 8 um2 | cmp at ss_cold: two errors, the 1 mV decision after a 50 mV one, because the preamp output settled too slowly into the larger StrongARM |
+| Preamp 96/1.5 um (144 um2), StrongARM pair 48 um2 and latch 8 um2, CF 11.4 um | offset at ss_hot: 3 sigma from -0.154 to 0.135 mV (sigma 0.048 mV) |
+| Preamp 128/1.5 um (192 um2), same StrongARM, CF 7 um | the design now |
 
-Bench `offset` reads the chain offset directly: the trip point less the threshold over
-the gain, referred to A - B, over 20 mismatch samples. At tt it gives a sigma of
-0.044 mV, and 3 sigma about the mean spans -0.139 to 0.124 mV (schematic). That is
-0.38 mV at the comparator input through the gain of 8.6 that the bench measures.
+The preamp pair's Vth mismatch (0.22 mV sigma at 192 um2) is the largest term. The
+StrongARM's (about 0.6 mV with the larger latch) is divided by the preamp's gain of 4
+to 6, and its load resistors add about 0.1 mV. The larger preamp pair added input
+capacitance, and CF in kw_bb went down from 13 to 7 um square to keep the baseband pole
+above 4 MHz, which leaves little room for a still larger pair.
