@@ -20,7 +20,7 @@ snap internal
 set tracks {
     GA RF GLA SA DA SR DMR DB SB DAK DMRK DBK GLB GB SPB VSS SPA OUTA OUTB
     VG TAIL a1_X a1_CZ a2_X a2_CZ
-    VSS_A V a2_CSRC a2_D1 VGO a1_CSRC a1_D1 PGO VREF R1P R1N X0 SX0 XR SXR
+    VSS_A a1_S3 a1_S4 a2_S3 a2_S4 V a2_CSRC a2_D1 VGO a1_CSRC a1_D1 PGO VREF R1P R1N X0 SX0 XR SXR
     PB NB ENB EN NBB IBLNA IBBB PG VDD
 }
 set split_nets {VSS}
@@ -346,6 +346,59 @@ proc resarray {inst w l units row x} {
     return [expr {$cx + ($k - 1) * $pitch + $bx2 + 0.6 + $gap_device}]
 }
 
+# Two matched resistors, each as two segments in series, placed dummy A B B A
+# dummy. B's segments are joined on Metal2 at the far heads, and A's on a
+# Metal3 strap above it. nets_a, nets_b: the two ends of each resistor.
+proc respair {inst w l nets_a nets_b row x} {
+    global gap_device row_y
+    set cell [kitcell rppd [list w $w l [expr {$l / 2.0}] bar 0 guard 1]]
+    lassign [cellbbox $cell] bx1 by1 bx2 by2
+    lassign [celllabel $cell R1] r1x r1y
+    lassign [celllabel $cell R2] r2x r2y
+    set pitch [expr {$bx2 - $bx1 + 1.8}]
+    if {$row eq "A"} {
+        set cy [expr {[dict get $row_y A] - $by2}]
+        set near $r1y; set far $r2y
+    } else {
+        set cy [expr {[dict get $row_y B] - $by1}]
+        set near $r2y; set far $r1y
+    }
+    set yn [expr {$cy + $near}]
+    set yf [expr {$cy + $far}]
+    set cx [expr {$x + 1.5 - $bx1}]
+    set xs {}
+    foreach name {DL A0 B0 B1 A1 DR} {
+        set xk [expr {$cx + [llength $xs] * $pitch}]
+        place $cell ${inst}_$name $xk $cy
+        lappend xs $xk
+    }
+    lassign $xs xdl xa0 xb0 xb1 xa1 xdr
+
+    # dummies: both heads on VSS
+    foreach xk [list $xdl $xdr] name {DL DR} {
+        hstrap m2 [expr {$xk - 0.3}] [expr {$xk + 0.3}] $yn 0.4
+        riser VSS $xk $yn m2 "${inst}_$name A"
+        set xr [expr {$xk + $bx2 + 0.6}]
+        hstrap m2 $xk $xr $yf 0.4
+        riser VSS $xr $yf m2 "${inst}_$name B"
+    }
+
+    # near heads to the channel
+    foreach xk [list $xa0 $xb0 $xb1 $xa1] net [list [lindex $nets_a 0] [lindex $nets_b 0] [lindex $nets_b 1] [lindex $nets_a 1]] {
+        hstrap m2 [expr {$xk - 0.3}] [expr {$xk + 0.3}] $yn 0.4
+        riser $net $xk $yn m2 "$inst $net"
+    }
+
+    # far heads joined
+    hstrap m2 $xb0 $xb1 $yf 0.4
+    foreach xk [list $xa0 $xa1] {
+        hstrap m2 [expr {$xk - 0.3}] [expr {$xk + 0.3}] $yf 0.4
+        via 2 $xk $yf square
+    }
+    hstrap m3 $xa0 $xa1 $yf 0.4
+    return [expr {$xdr + $bx2 + 0.6 + $gap_device}]
+}
+
 # ---------------------------------------------------------------- MIM
 
 # A MIM capacitor in row B with its plates strapped down towards the channel.
@@ -393,6 +446,10 @@ dict set row_y B [expr {$channel_top + $channel_margin}]
 
 # ---------------------------------------------------------------- row A: A1, A2
 
+# RD3 and RD4 of each op-amp, from xschem/kw_opamp.sch
+set rd_w 2
+set rd_l 38.5
+
 set x 0.0
 foreach amp {a1 a2} {
     if {$amp eq "a1"} { lassign {R1P VREF PGO} inp inn out } else { lassign {DMRK V VGO} inp inn out }
@@ -405,12 +462,14 @@ foreach amp {a1 a2} {
     }
     # mirror load as three one-finger units each, placed A B B D A A B, so that
     # both centroids fall on the dummy D
-    set m3 [list ${amp}_D1 ${amp}_D1 VSS VSS]
-    set m4 [list ${amp}_X ${amp}_D1 VSS VSS]
+    set m3 [list ${amp}_D1 ${amp}_D1 ${amp}_S3 VSS]
+    set m4 [list ${amp}_X ${amp}_D1 ${amp}_S4 VSS]
     set md {VSS VSS VSS VSS}
     foreach {name nets} [list M3_0 $m3 M4_0 $m4 M4_1 $m4 MD $md M3_1 $m3 M3_2 $m3 M4_2 $m4] {
         set x [mos ${amp}_$name sg13_lv_nmos 4 3 1 $nets A $x]
     }
+    # source degeneration RD3 and RD4 in halves, placed A B B A between dummies
+    set x [respair ${amp}_RD $rd_w $rd_l [list ${amp}_S3 VSS] [list ${amp}_S4 VSS] A $x]
     set x [mos ${amp}_M7 sg13_lv_pmos 2 1 4 [list $out PB VDD VDD] A $x]
     set x [mos ${amp}_M6 sg13_lv_nmos 4 1 4 [list $out ${amp}_X VSS VSS] A $x]
     set x [mos ${amp}_MOFF sg13_lv_nmos 0.5 0.13 1 [list ${amp}_X ENB VSS VSS] A $x]
