@@ -403,35 +403,53 @@ proc respair {inst w l nets_a nets_b row x} {
 
 # A MIM capacitor in row B with its plates strapped down towards the channel.
 # nets: top plate, bottom plate. Returns the x where the next device may start.
-proc mim {inst size nets x} {
+# A lifted capacitor stands over row B's devices, and its plates go straight
+# down to their tracks on narrow Metal5 straps, which pass above the devices'
+# own wiring.
+proc mim {inst size nets x {lift 0}} {
     global row_y gap_device
     set cell [kitcell cap_cmim [list w $size l $size]]
     lassign [cellbbox $cell] bx1 by1 bx2 by2
     set drop 4.0
     set cx [expr {$x + 1.5 - $bx1}]
-    set cy [expr {[dict get $row_y B] + $drop - $by1}]
+    set cy [expr {[dict get $row_y B] + $drop + $lift - $by1}]
     place $cell $inst $cx $cy
     lassign $nets ntop nbot
     set yb [expr {$cy + $by1}]
     set half [expr {$size / 2.0}]
+    set xb [expr {$cx - $half / 2}]
+    set xt [expr {$cx + $half / 2}]
+    set ypad [expr {$yb - $drop + 1.6}]
+
+    # top plate: TopMetal1 tab past the plate, TopVia1 to a Metal5 pad
+    rect m6 [expr {$xt - 1.0}] [expr {$ypad - 0.8}] [expr {$xt + 1.0}] [expr {$cy + $half - 1.0}]
+    rect m5 [expr {$xt - 0.6}] [expr {$ypad - 1.1}] [expr {$xt + 0.6}] [expr {$ypad + 0.6}]
+    rect via5 [expr {$xt - 0.31}] [expr {$ypad - 0.31}] [expr {$xt + 0.31}] [expr {$ypad + 0.31}]
+
+    if {$lift > 0} {
+        riser $nbot $xb [expr {$yb + 0.25}] m5
+        riser $ntop $xt [expr {$ypad - 0.85}] m5
+        return [expr {$cx + $bx2 + $gap_device}]
+    }
 
     # bottom plate: Metal5 tab, via4 and via3 onto a riser
-    set xb [expr {$cx - $half / 2}]
     rect m5 [expr {$xb - 0.5}] [expr {$yb - $drop + 0.5}] [expr {$xb + 0.5}] [expr {$yb + 0.5}]
     via 4 $xb [expr {$yb - $drop + 1.0}] square
     via 3 $xb [expr {$yb - $drop + 1.0}] square
     riser $nbot $xb [expr {$yb - $drop + 1.0}] m3
 
-    # top plate: TopMetal1 tab past the plate, TopVia1 to a Metal5 pad
-    set xt [expr {$cx + $half / 2}]
-    set ypad [expr {$yb - $drop + 1.6}]
-    rect m6 [expr {$xt - 1.0}] [expr {$ypad - 0.8}] [expr {$xt + 1.0}] [expr {$cy + $half - 1.0}]
-    rect m5 [expr {$xt - 0.6}] [expr {$ypad - 1.1}] [expr {$xt + 0.6}] [expr {$ypad + 0.6}]
-    rect via5 [expr {$xt - 0.31}] [expr {$ypad - 0.31}] [expr {$xt + 0.31}] [expr {$ypad + 0.31}]
+    # top plate pad onto a riser
     via 4 $xt [expr {$ypad - 0.6}] square
     via 3 $xt [expr {$ypad - 0.6}] square
     riser $ntop $xt [expr {$ypad - 0.6}] m3
     return [expr {$cx + $bx2 + $gap_device}]
+}
+
+# Width of a MIM capacitor's cell with the spaces on both sides
+proc mim_width {size} {
+    global gap_device
+    lassign [cellbbox [kitcell cap_cmim [list w $size l $size]]] bx1 by1 bx2 by2
+    return [expr {$bx2 - $bx1 + 1.5 + $gap_device}]
 }
 
 # ---------------------------------------------------------------- floorplan
@@ -512,7 +530,8 @@ set x [resarray R1D 2 [expr {$r1_l / double($r1_segments)}] {R {VSS VSS}} A $x]
 
 set row_a_end $x
 
-# Risers must not meet within 0.55 um in x where their heights overlap, unless
+# Risers must not meet within 0.55 um in x where their heights, with the via
+# pads at their ends, come within 0.8 um of each other, unless
 # they are one net's on one line
 proc clashes {} {
     global risers
@@ -520,7 +539,8 @@ proc clashes {} {
     set spans [list]
     dict for {net list} $risers {
         foreach r $list {
-            lassign $r rx ry
+            lassign $r rx ry from
+            if {$from eq "m5"} { continue }
             lappend spans [list $net $rx [expr {min($ry, [track_y $net])}] [expr {max($ry, [track_y $net])}]]
         }
     }
@@ -530,7 +550,7 @@ proc clashes {} {
             lassign $b nb xb b1 b2
             set dx [expr {abs($xa - $xb)}]
             set apart [expr {$na ne $nb ? $dx < 0.55 : $dx > 0.01 && $dx < 0.55}]
-            if {$apart && $a1 < $b2 + 0.3 && $b1 < $a2 + 0.3 && $xa <= $xb && $a ne $b} {
+            if {$apart && $a1 < $b2 + 0.8 && $b1 < $a2 + 0.8 && $xa <= $xb && $a ne $b} {
                 lappend clash "$na at $xa and $nb at $xb"
             }
         }
@@ -571,19 +591,16 @@ set cg_size 36
 
 # A1's and A2's Miller capacitors stand in row B as well
 set cc_size 45
+# height of the detector's capacitors over row B's devices
+set cap_lift 12
 
 proc row_b {x0} {
     global pair_w pair_l pair_fingers unit_w unit_l mr_units ml_units array_dummies array_half_pattern
-    global rs_w rs_l rp_w rp_l rg_w rg_l ri_w ri_l cp_size cg_size cc_size array_middle_gap kelvin
+    global rs_w rs_l rp_w rp_l rg_w rg_l ri_w ri_l cp_size cg_size cc_size array_middle_gap kelvin cap_lift
     set x $x0
     # the RF plates side by side keep RF short
     set x [mim a1_CC $cc_size {a1_X a1_CZ} $x]
     set x [mim a2_CC $cc_size {a2_X a2_CZ} $x]
-    set x [mim CGB $cg_size {VSS GLB} $x]
-    set x [mim CGA $cg_size {RF GLA} $x]
-    set x [mim CPA $cp_size {RF GA} $x]
-    set x [mim CPB $cp_size {VSS GB} $x]
-
     # gate bias and degeneration ahead of the pair, so that the pair's drains run
     # straight into the array; RSA and RSB ABBA in halves of half the width
     set x [resarray RP $rp_w $rp_l {A {GA VSS} B {GB VSS}} B $x]
@@ -591,11 +608,15 @@ proc row_b {x0} {
         DL {VSS VSS} A0 {TAIL SPA} B0 {TAIL SPB} B1 {TAIL SPB} A1 {TAIL SPA} DR {VSS VSS}
     } B $x]
 
+    set x_rs_end $x
+
     # input pair, ABBA
     set half [expr {$pair_fingers / 2}]
     foreach {name nets} {MPA_0 {DA GA SPA TAIL} MPB_0 {DB GB SPB TAIL} MPB_1 {DB GB SPB TAIL} MPA_1 {DA GA SPA TAIL}} {
         set x [mos $name sg13_lv_pmos $pair_w $pair_l $half $nets B $x]
     }
+
+    set x_pair_end $x
 
     # MR, MLA and MLB units in one common-centroid row: a mirrored half pattern
     set pattern [concat $array_half_pattern [lreverse $array_half_pattern]]
@@ -620,9 +641,20 @@ proc row_b {x0} {
         set x [mos $name sg13_lv_nmos $unit_w $unit_l 1 [dict get $unit_nets $unit] B $x]
         incr index
     }
+    set x_array_end $x
     if {[dict get $count R] != $mr_units || [dict get $count A] != $ml_units || [dict get $count B] != $ml_units} {
         error "array_half_pattern does not hold mr_units and ml_units"
     }
+
+    # The detector's capacitors stand over the pair and over the array, so that
+    # RF, GA and GLA need no track of their own beyond the devices they join.
+    # CPA ends over the pair's last half and CGA starts over the array's first
+    # units, which keeps RF between their top plates short.
+    set x_cp [expr {$x_pair_end - [mim_width $cp_size] * 2}]
+    set x_cp [mim CPB $cp_size {VSS GB} $x_cp $cap_lift]
+    mim CPA $cp_size {RF GA} $x_cp $cap_lift
+    set x_cg [mim CGA $cg_size {RF GLA} $x_pair_end $cap_lift]
+    mim CGB $cg_size {VSS GLB} $x_cg $cap_lift
 
     set x [resarray RG $rg_w $rg_l {A {VG GLA} B {VG GLB}} B $x]
     set x [resarray RI $ri_w $ri_l {A {DAK OUTA} B {DBK OUTB}} B $x]
@@ -653,10 +685,15 @@ dict for {net list} $risers {
     set xs {}
     foreach r $list {
         lassign $r rx ry from
-        if {$from eq "m2"} { via 2 $rx $ry strap }
-        if {$from eq "m4"} { via 3 $rx $ry vh }
-        vstrap m3 $rx $ry $yt
-        via 3 $rx $yt vh
+        if {$from eq "m5"} {
+            vstrap m5 $rx $ry $yt 0.5
+            via 4 $rx $yt square
+        } else {
+            if {$from eq "m2"} { via 2 $rx $ry strap }
+            if {$from eq "m4"} { via 3 $rx $ry vh }
+            vstrap m3 $rx $ry $yt
+            via 3 $rx $yt vh
+        }
         lappend xs $rx
     }
     set xs [lsort -real $xs]
