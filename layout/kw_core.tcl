@@ -18,7 +18,7 @@ snap internal
 # DAK, DBK and DMRK carry no current: they take OUTA's, OUTB's and A2's reading
 # of the drains from the middle of the array (Kelvin taps).
 set tracks {
-    GA RF GLA SA DA SR DMR DB SB DAK DMRK DBK GLB GB SPB VSS SPA OUTA OUTB
+    GA RF GLA DA GLB GB DB SA SR SB DMR DAK DMRK DBK SPB VSS SPA OUTA OUTB
     VG TAIL a1_X a1_CZ a2_X a2_CZ
     VSS_A a1_S3 a1_S4 a2_S3 a2_S4 V a2_CSRC a2_D1 VGO a1_CSRC a1_D1 PGO VREF R1P R1N X0 SX0 XR SXR
     PB NB ENB EN NBB IBLNA IBBB PG VDD
@@ -31,12 +31,15 @@ set track_width 0.3
 # RF, GA and GLA lie side by side at the top, where they move together and their
 # risers are short, and DA and DB are kept apart between quiet tracks; all get
 # wider gaps.
-set wide_tracks {VDD 1.0 VSS 1.0 VSS_A 1.0 SA 1.5 SB 1.5 SR 1.5 DA 0.6 DB 0.6 DMR 1.5}
-set wide_gaps {GLA 1.0 DA 1.0 DB 1.0 DAK 1.0 DBK 1.0}
+set wide_tracks {VDD 1.0 VSS 1.0 VSS_A 1.0 SA 1.5 SB 1.5 SR 1.5 DMR 1.5}
+set wide_gaps {GA 1.0 RF 1.0 GLA 1.0 DA 1.0 GLB 1.0 GB 1.0 DB 1.0 DAK 1.0 DBK 1.0}
 set kelvin {DA DAK DB DBK DMR DMRK}
 
-# spaces between devices and between the rows and the channel
+# spaces between devices and between the rows and the channel. The pair and
+# the array units stand closer, with only the next device's body and drain
+# risers in the gap, which shortens the detector's RF wiring.
 set gap_device 3.2
+set gap_tight 1.8
 set channel_margin 1.5
 
 # ---------------------------------------------------------------- drawing
@@ -172,9 +175,11 @@ proc track_y {net} { global track_at channel_top; return [expr {$channel_top + [
 # ---------------------------------------------------------------- MOS
 
 # A MOS device with its straps. w is the finger width, as the generator takes it.
-# nets: drain gate source body. Returns the x where the next device may start.
-proc mos {inst type w l nf nets row x} {
+# nets: drain gate source body. Returns the x where the next device may start,
+# gap (gap_device unless given) past the gate riser.
+proc mos {inst type w l nf nets row x {gap ""}} {
     global gap_device row_y
+    if {$gap eq ""} { set gap $gap_device }
     set face [expr {$row eq "A" ? 1 : -1}]
     # Gate contacts on both ends, as one row brings the ring too close for pSD.i
     # and pSD.j. Fingers under 1.6 um leave no room for a Metal2 strap between
@@ -262,7 +267,7 @@ proc mos {inst type w l nf nets row x} {
     global paths
     dict set paths $inst [dict create w $w cy $cy \
         D [list $nd [lindex $dx end] $yd $xd] S [list $ns [lindex $sx 0] $ys $xs]]
-    return [expr {$xg + $gap_device - 1.5}]
+    return [expr {$xg + $gap - 1.5}]
 }
 
 # Via1 on a source or drain stripe, Metal1 lengthened along the stripe
@@ -419,6 +424,10 @@ proc mim {inst size nets x {lift 0}} {
     set half [expr {$size / 2.0}]
     set xb [expr {$cx - $half / 2}]
     set xt [expr {$cx + $half / 2}]
+    if {$lift > 0} {
+        set xb [snap_to_net $nbot $xb]
+        set xt [snap_to_net $ntop $xt]
+    }
     set ypad [expr {$yb - $drop + 1.6}]
 
     # top plate: TopMetal1 tab past the plate, TopVia1 to a Metal5 pad
@@ -443,6 +452,17 @@ proc mim {inst size nets x {lift 0}} {
     via 3 $xt [expr {$ypad - 0.6}] square
     riser $ntop $xt [expr {$ypad - 0.6}] m3
     return [expr {$cx + $bx2 + $gap_device}]
+}
+
+# A Metal5 strap within 0.55 um of a riser of its own net would leave a notch
+# between their via pads on the track, so it takes the riser's x instead
+proc snap_to_net {net x} {
+    global risers
+    if {![dict exists $risers $net]} { return $x }
+    foreach r [dict get $risers $net] {
+        if {abs([lindex $r 0] - $x) < 0.55} { return [lindex $r 0] }
+    }
+    return $x
 }
 
 # Width of a MIM capacitor's cell with the spaces on both sides
@@ -540,14 +560,15 @@ proc clashes {} {
     dict for {net list} $risers {
         foreach r $list {
             lassign $r rx ry from
-            if {$from eq "m5"} { continue }
-            lappend spans [list $net $rx [expr {min($ry, [track_y $net])}] [expr {max($ry, [track_y $net])}]]
+            lappend spans [list $net $rx [expr {min($ry, [track_y $net])}] [expr {max($ry, [track_y $net])}] [expr {$from eq "m5"}]]
         }
     }
     foreach a $spans {
         foreach b $spans {
-            lassign $a na xa a1 a2
-            lassign $b nb xb b1 b2
+            lassign $a na xa a1 a2 ma
+            lassign $b nb xb b1 b2 mb
+            # a Metal5 strap meets other Metal5 straps, and risers only in its via pad on the track
+            if {$ma != $mb && $na ne $nb} { continue }
             set dx [expr {abs($xa - $xb)}]
             set apart [expr {$na ne $nb ? $dx < 0.55 : $dx > 0.01 && $dx < 0.55}]
             if {$apart && $a1 < $b2 + 0.8 && $b1 < $a2 + 0.8 && $xa <= $xb && $a ne $b} {
@@ -574,7 +595,7 @@ set ml_units 8
 set array_dummies 1
 # half of the common-centroid row (A: MLA, B: MLB, R: MR); the other half mirrors it
 set array_half_pattern {R A B R A B R R B A R B A R}
-set array_middle_gap 1.6
+set array_middle_gap 3.0
 # RSA, RSB: each as two halves of half the width
 set rs_w 2
 set rs_l 2.2
@@ -596,7 +617,7 @@ set cap_lift 12
 
 proc row_b {x0} {
     global pair_w pair_l pair_fingers unit_w unit_l mr_units ml_units array_dummies array_half_pattern
-    global rs_w rs_l rp_w rp_l rg_w rg_l ri_w ri_l cp_size cg_size cc_size array_middle_gap kelvin cap_lift
+    global rs_w rs_l rp_w rp_l rg_w rg_l ri_w ri_l cp_size cg_size cc_size array_middle_gap kelvin cap_lift gap_tight
     set x $x0
     # the RF plates side by side keep RF short
     set x [mim a1_CC $cc_size {a1_X a1_CZ} $x]
@@ -613,7 +634,7 @@ proc row_b {x0} {
     # input pair, ABBA
     set half [expr {$pair_fingers / 2}]
     foreach {name nets} {MPA_0 {DA GA SPA TAIL} MPB_0 {DB GB SPB TAIL} MPB_1 {DB GB SPB TAIL} MPA_1 {DA GA SPA TAIL}} {
-        set x [mos $name sg13_lv_pmos $pair_w $pair_l $half $nets B $x]
+        set x [mos $name sg13_lv_pmos $pair_w $pair_l $half $nets B $x $gap_tight]
     }
 
     set x_pair_end $x
@@ -638,7 +659,7 @@ proc row_b {x0} {
         }
         set name [dict get {R MR A MLA B MLB D MD} $unit]_[dict get $count $unit]
         dict incr count $unit
-        set x [mos $name sg13_lv_nmos $unit_w $unit_l 1 [dict get $unit_nets $unit] B $x]
+        set x [mos $name sg13_lv_nmos $unit_w $unit_l 1 [dict get $unit_nets $unit] B $x $gap_tight]
         incr index
     }
     set x_array_end $x
@@ -687,7 +708,7 @@ dict for {net list} $risers {
         lassign $r rx ry from
         if {$from eq "m5"} {
             vstrap m5 $rx $ry $yt 0.5
-            via 4 $rx $yt square
+            via 4 $rx $yt hv
         } else {
             if {$from eq "m2"} { via 2 $rx $ry strap }
             if {$from eq "m4"} { via 3 $rx $ry vh }
