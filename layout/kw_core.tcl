@@ -12,13 +12,14 @@ snap internal
 # Channel tracks, top (next to row B) to bottom (next to row A): nets of row B
 # alone, nets of both rows, nets of row A alone. Risers of the two rows then
 # overlap in height only on the shared tracks. VSS has a track for each row,
-# joined at the left end of the channel. The tuned devices' drains and sources
-# come next to the RF tracks, so that their risers are short and of nearly one
-# length; DMR joins them although MXR and A2 reach it from row A.
+# joined at the left end of the channel. The detector's RF nets come first, those
+# with most risers on top (GLA, DA, GLB, DB), and the A and B sides alike. The
+# tuned devices' sources and DMR follow; DMR joins them although MXR and A2
+# reach it from row A.
 # DAK, DBK and DMRK carry no current: they take OUTA's, OUTB's and A2's reading
 # of the drains from the middle of the array (Kelvin taps).
 set tracks {
-    GA RF GLA DA GLB GB DB SA SR SB DMR DAK DMRK DBK SPB VSS SPA OUTA OUTB
+    GLA DA GLB DB GA RF GB SA SR SB DMR DAK DMRK DBK SPB VSS SPA OUTA OUTB
     VG TAIL a1_X a1_CZ a2_X a2_CZ
     VSS_A a1_S3 a1_S4 a2_S3 a2_S4 V a2_CSRC a2_D1 VGO a1_CSRC a1_D1 PGO VREF R1P R1N X0 SX0 XR SXR
     PB NB ENB EN NBB IBLNA IBBB PG VDD
@@ -26,11 +27,10 @@ set tracks {
 set split_nets {VSS}
 set track_pitch 0.7
 set track_width 0.3
-# Supplies and the tuned devices' drains and sources get wide tracks. RF, GA,
-# GLA, DA and DB carry RF, and each femtofarad on them costs detector output:
-# RF, GA and GLA lie side by side at the top, where they move together and their
-# risers are short, and DA and DB are kept apart between quiet tracks; all get
-# wider gaps.
+# Supplies and the tuned devices' sources get wide tracks. Each femtofarad on
+# the detector's RF nets costs detector output, so their tracks are narrow with
+# 1 um gaps. Wider gaps gave no less capacitance, as the longer risers and the
+# substrate took back what the neighbours lost.
 set wide_tracks {VDD 1.0 VSS 1.0 VSS_A 1.0 SA 1.5 SB 1.5 SR 1.5 DMR 1.5}
 set wide_gaps {GA 1.0 RF 1.0 GLA 1.0 DA 1.0 GLB 1.0 GB 1.0 DB 1.0 DAK 1.0 DBK 1.0}
 set kelvin {DA DAK DB DBK DMR DMRK}
@@ -677,7 +677,8 @@ proc row_b {x0} {
     set x_cg [mim CGA $cg_size {RF GLA} $x_pair_end $cap_lift]
     mim CGB $cg_size {VSS GLB} $x_cg $cap_lift
 
-    set x [resarray RG $rg_w $rg_l {A {VG GLA} B {VG GLB}} B $x]
+    # the gate ends on the near heads keep GLA and GLB short
+    set x [resarray RG $rg_w $rg_l {A {GLA VG} B {GLB VG}} B $x]
     set x [resarray RI $ri_w $ri_l {A {DAK OUTA} B {DBK OUTB}} B $x]
     return $x
 }
