@@ -12,14 +12,14 @@ snap internal
 # Channel tracks, top (next to row B) to bottom (next to row A): nets of row B
 # alone, nets of both rows, nets of row A alone. Risers of the two rows then
 # overlap in height only on the shared tracks. VSS has a track for each row,
-# joined at the left end of the channel. The detector's RF nets come first, those
-# with most risers on top (GLA, DA, GLB, DB), and the A and B sides alike. The
-# tuned devices' sources and DMR follow; DMR joins them although MXR and A2
+# joined at the left end of the channel. The detector's RF nets come first,
+# ordered so that the A and B sides see alike loads and DA and DB stay apart.
+# The tuned devices' sources and DMR follow; DMR joins them although MXR and A2
 # reach it from row A.
 # DAK, DBK and DMRK carry no current: they take OUTA's, OUTB's and A2's reading
 # of the drains from the middle of the array (Kelvin taps).
 set tracks {
-    GLA DA GLB DB GA RF GB SA SR SB DMR DAK DMRK DBK SPB VSS SPA OUTA OUTB
+    GLA DA GA GLB RF DB GB SA SR SB DMR DAK DMRK DBK SPB VSS SPA OUTA OUTB
     VG TAIL a1_X a1_CZ a2_X a2_CZ
     VSS_A a1_S3 a1_S4 a2_S3 a2_S4 V a2_CSRC a2_D1 VGO a1_CSRC a1_D1 PGO VREF R1P R1N X0 SX0 XR SXR
     PB NB ENB EN NBB IBLNA IBBB PG VDD
@@ -34,6 +34,9 @@ set track_width 0.3
 set wide_tracks {VDD 1.0 VSS 1.0 VSS_A 1.0 SA 1.5 SB 1.5 SR 1.5 DMR 1.5}
 set wide_gaps {GA 1.0 RF 1.0 GLA 1.0 DA 1.0 GLB 1.0 GB 1.0 DB 1.0 DAK 1.0 DBK 1.0}
 set kelvin {DA DAK DB DBK DMR DMRK}
+# DA and DB run on Metal5 over empty Metal4 slots, away from GLA and GLB and
+# further from the substrate; Metal5 in the channel is theirs alone.
+set m5_tracks {DA DB}
 
 # spaces between devices and between the rows and the channel. The pair and
 # the array units stand closer, with only the next device's body and drain
@@ -425,8 +428,8 @@ proc mim {inst size nets x {lift 0}} {
     set xb [expr {$cx - $half / 2}]
     set xt [expr {$cx + $half / 2}]
     if {$lift > 0} {
-        set xb [snap_to_net $nbot $xb]
-        set xt [snap_to_net $ntop $xt]
+        set xb [free_x $nbot $xb]
+        set xt [free_x $ntop $xt]
     }
     set ypad [expr {$yb - $drop + 1.6}]
 
@@ -436,8 +439,10 @@ proc mim {inst size nets x {lift 0}} {
     rect via5 [expr {$xt - 0.31}] [expr {$ypad - 0.31}] [expr {$xt + 0.31}] [expr {$ypad + 0.31}]
 
     if {$lift > 0} {
-        riser $nbot $xb [expr {$yb + 0.25}] m5
-        riser $ntop $xt [expr {$ypad - 0.85}] m5
+        global channel_top channel_margin
+        set ydrop [expr {$channel_top + $channel_margin / 2}]
+        riser $nbot $xb $ydrop m5 [expr {$yb + 0.25}]
+        riser $ntop $xt $ydrop m5 [expr {$ypad - 0.85}]
         return [expr {$cx + $bx2 + $gap_device}]
     }
 
@@ -454,15 +459,22 @@ proc mim {inst size nets x {lift 0}} {
     return [expr {$cx + $bx2 + $gap_device}]
 }
 
-# A Metal5 strap within 0.55 um of a riser of its own net would leave a notch
-# between their via pads on the track, so it takes the riser's x instead
-proc snap_to_net {net x} {
+# The first x from x0 outwards, in 0.1 um steps, where a capacitor's riser
+# meets no other riser within 0.7 um, which leaves room for its via pads
+proc free_x {net x0} {
     global risers
-    if {![dict exists $risers $net]} { return $x }
-    foreach r [dict get $risers $net] {
-        if {abs([lindex $r 0] - $x) < 0.55} { return [lindex $r 0] }
+    for {set k 0} {$k < 100} {incr k} {
+        set x [expr {$x0 + ($k % 2 ? 1 : -1) * 0.1 * (($k + 1) / 2)}]
+        set free 1
+        dict for {other list} $risers {
+            foreach r $list {
+                if {abs([lindex $r 0] - $x) < 0.7} { set free 0; break }
+            }
+            if {!$free} { break }
+        }
+        if {$free} { return $x }
     }
-    return $x
+    error "no free x for $net near $x0"
 }
 
 # Width of a MIM capacitor's cell with the spaces on both sides
@@ -560,15 +572,13 @@ proc clashes {} {
     dict for {net list} $risers {
         foreach r $list {
             lassign $r rx ry from
-            lappend spans [list $net $rx [expr {min($ry, [track_y $net])}] [expr {max($ry, [track_y $net])}] [expr {$from eq "m5"}]]
+            lappend spans [list $net $rx [expr {min($ry, [track_y $net])}] [expr {max($ry, [track_y $net])}]]
         }
     }
     foreach a $spans {
         foreach b $spans {
-            lassign $a na xa a1 a2 ma
-            lassign $b nb xb b1 b2 mb
-            # a Metal5 strap meets other Metal5 straps, and risers only in its via pad on the track
-            if {$ma != $mb && $na ne $nb} { continue }
+            lassign $a na xa a1 a2
+            lassign $b nb xb b1 b2
             set dx [expr {abs($xa - $xb)}]
             set apart [expr {$na ne $nb ? $dx < 0.55 : $dx > 0.01 && $dx < 0.55}]
             if {$apart && $a1 < $b2 + 0.8 && $b1 < $a2 + 0.8 && $xa <= $xb && $a ne $b} {
@@ -704,22 +714,29 @@ if {[llength [clashes]]} { error "riser clash: [join [clashes] {; }]" }
 
 dict for {net list} $risers {
     set yt [track_y $net]
+    set on_m5 [expr {[lsearch -exact $m5_tracks $net] >= 0}]
     set xs {}
     foreach r $list {
-        lassign $r rx ry from
-        if {$from eq "m5"} {
-            vstrap m5 $rx $ry $yt 0.5
-            via 4 $rx $yt hv
-        } else {
-            if {$from eq "m2"} { via 2 $rx $ry strap }
-            if {$from eq "m4"} { via 3 $rx $ry vh }
-            vstrap m3 $rx $ry $yt
-            via 3 $rx $yt vh
+        lassign $r rx ry from tag
+        if {$from eq "m2"} { via 2 $rx $ry strap }
+        if {$from eq "m4"} {
+            # a Kelvin tap leaves its drain's track
+            via 3 $rx $ry vh
+            if {[lsearch -exact $m5_tracks [dict get [lreverse $kelvin] $net]] >= 0} { via 4 $rx $ry hv }
         }
+        if {$from eq "m5"} {
+            # a capacitor plate's strap turns into a riser at the channel's edge
+            vstrap m5 $rx $tag $ry 0.5
+            via 4 $rx $ry square
+            via 3 $rx $ry square
+        }
+        vstrap m3 $rx $ry $yt
+        via 3 $rx $yt vh
+        if {$on_m5} { via 4 $rx $yt hv }
         lappend xs $rx
     }
     set xs [lsort -real $xs]
-    hstrap m4 [lindex $xs 0] [lindex $xs end] $yt [dict get $track_w $net]
+    hstrap [expr {$on_m5 ? "m5" : "m4"}] [lindex $xs 0] [lindex $xs end] $yt [dict get $track_w $net]
 }
 
 # split tracks joined at the left end
