@@ -19,10 +19,10 @@ snap internal
 # DAK, DBK and DMRK carry no current: they take OUTA's, OUTB's and A2's reading
 # of the drains from the middle of the array (Kelvin taps).
 set tracks {
-    GLA DA GA GLB RF DB GB SA SR SB DMR DAK DMRK DBK SPB VSS SPA OUTA OUTB
-    VG TAIL a1_X a1_CZ a2_X a2_CZ
-    VSS_A a1_S3 a1_S4 a2_S3 a2_S4 V a2_CSRC a2_D1 VGO a1_CSRC a1_D1 PGO VREF R1P R1N X0 SX0 XR SXR
-    PB NB ENB EN NBB IBLNA IBBB PG VDD
+    GLA DA GA GLB RF DB GB SA SR SB DMR DAK DMRK DBK SPB VSS SPA OUTA OUTB R1N
+    VG TAIL R1P PB NB a1_X a1_CZ a2_X a2_CZ
+    VSS_A a1_S3 a1_S4 a2_S3 a2_S4 V a2_CSRC a2_D1 VGO a1_CSRC a1_D1 PGO VREF X0 SX0 XR SXR
+    ENB EN NBB IBLNA IBBB PG VDD
 }
 set split_nets {VSS}
 set track_pitch 0.7
@@ -547,18 +547,9 @@ set x [mos MPI sg13_lv_pmos 1 0.13 1 {ENB EN VDD VDD} A $x]
 set x [mos MNI sg13_lv_nmos 0.5 0.13 1 {ENB EN VSS VSS} A $x]
 set x [mos MPB0 sg13_lv_pmos 2 1 1 {PB PB VDD VDD} A $x]
 set x [mos MPUB sg13_lv_pmos 0.5 0.13 1 {PB EN VDD VDD} A $x]
-set x [res RB 0.5 253 11 {PB NB} A $x]
 set x [mos MNEN sg13_lv_nmos 2 0.13 1 {NB EN VSS VSS} A $x]
 set x [mos MPUG sg13_lv_pmos 1 0.13 1 {PG EN VDD VDD} A $x]
 set x [mos MNVG sg13_lv_nmos 0.5 0.13 1 {VG ENB VSS VSS} A $x]
-
-# R1: segments in series between a dummy at each end
-set r1_w 2
-set r1_l 77
-set r1_segments 3
-set x [resarray R1D 2 [expr {$r1_l / double($r1_segments)}] {L {VSS VSS}} A $x]
-set x [res R1 $r1_w $r1_l $r1_segments {R1P R1N} A $x]
-set x [resarray R1D 2 [expr {$r1_l / double($r1_segments)}] {R {VSS VSS}} A $x]
 
 set row_a_end $x
 
@@ -622,6 +613,11 @@ set cg_size 36
 
 # A1's and A2's Miller capacitors stand in row B as well
 set cc_size 45
+
+# R1: segments in series between a dummy at each end
+set r1_w 2
+set r1_l 77
+set r1_segments 3
 # height of the detector's capacitors over row B's devices
 set cap_lift 12
 
@@ -690,6 +686,13 @@ proc row_b {x0} {
     # the gate ends on the near heads keep GLA and GLB short
     set x [resarray RG $rg_w $rg_l {A {GLA VG} B {GLB VG}} B $x]
     set x [resarray RI $ri_w $ri_l {A {DAK OUTA} B {DBK OUTB}} B $x]
+
+    # RB and R1 stand in row B, where the detector left room
+    global r1_w r1_l r1_segments
+    set x [res RB 0.5 253 11 {PB NB} B $x]
+    set x [resarray R1D 2 [expr {$r1_l / double($r1_segments)}] {L {VSS VSS}} B $x]
+    set x [res R1 $r1_w $r1_l $r1_segments {R1P R1N} B $x]
+    set x [resarray R1D 2 [expr {$r1_l / double($r1_segments)}] {R {VSS VSS}} B $x]
     return $x
 }
 
