@@ -17,9 +17,10 @@ snap internal
 # The tuned devices' sources and DMR follow; DMR joins them although MXR and A2
 # reach it from row A.
 # DAK, DBK and DMRK carry no current: they take OUTA's, OUTB's and A2's reading
-# of the drains from the middle of the array (Kelvin taps).
+# of the drains from the middle of the array (Kelvin taps). DAK and DBK lie
+# apart, and DMR's tap stands between theirs, as DA and DB move in opposite phase.
 set tracks {
-    GLA DA GA GLB RF DB GB SA SR SB DMR DAK DMRK DBK SPB VSS SPA OUTA OUTB R1N
+    GLA DA GA GLB RF DB GB DAK SA SR SB DMR DMRK DBK SPB VSS SPA OUTA OUTB R1N
     VG TAIL R1P PB NB a1_X a1_CZ a2_X a2_CZ
     VSS_A a1_S3 a1_S4 a2_S3 a2_S4 V a2_CSRC a2_D1 VGO a1_CSRC a1_D1 PGO VREF X0 SX0 XR SXR
     ENB EN NBB IBLNA IBBB PG VDD
@@ -33,7 +34,7 @@ set track_width 0.3
 # substrate took back what the neighbours lost.
 set wide_tracks {VDD 1.0 VSS 1.0 VSS_A 1.0 SA 1.5 SB 1.5 SR 1.5 DMR 1.5}
 set wide_gaps {GA 1.0 RF 1.0 GLA 1.0 DA 1.0 GLB 1.0 GB 1.0 DB 1.0 DAK 1.0 DBK 1.0}
-set kelvin {DA DAK DB DBK DMR DMRK}
+set kelvin {DA DAK DMR DMRK DB DBK}
 # DA and DB run on Metal5 over empty Metal4 slots, away from GLA and GLB and
 # further from the substrate; Metal5 in the channel is theirs alone.
 set m5_tracks {DA DB}
