@@ -232,8 +232,8 @@ proc mos {inst type w l nf nets row x {gap ""}} {
         set bar 0.2
     }
     set x1 [expr {$cx + $bx1}]; set x2 [expr {$cx + $bx2}]
-    set xd [expr {$x1 - 0.6}]; set xb [expr {$x1 - 1.2}]
-    set xs [expr {$x2 + 0.6}]; set xg [expr {$x2 + 1.2}]
+    set xd [expr {$x1 - 0.3}]; set xb [expr {$x1 - 1.2}]
+    set xs [expr {$x2 + 0.3}]; set xg [expr {$x2 + 1.2}]
 
     foreach v $dx { sdvia $v $yd }
     # straps run 0.05 um past the end stripes for Via1's Metal2 endcap (M2.c1)
