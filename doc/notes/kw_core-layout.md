@@ -8,43 +8,52 @@ written GDS. `make layout-png` draws doc/kw_core_layout.png from it.
 
 ## Floorplan
 
-The core is a strip of 559 x 130 um (72,929 um2, LVS figure of `signoff run
+The core is a strip of 563 x 130 um (73,058 um2, LVS figure of `signoff run
 signoff/kw_core.toml`). Two device rows face a routing channel between them:
 
 | Region | Contents |
 |---|---|
-| Row A (below) | A1 and A2 (MT, M1 and M2, M3 and M4 with their dummy, M7, M6, MOFF, RZ), the mirror bank (MP0, MPR, MPL, MPN, MPT, MND, MNO) with MPT under the input pair, the pair replicas (RX0, MX0, RXR, MXR), the enable and bias devices with RB, R1 with its dummies |
-| Channel | one Metal4 track a net (VSS has two), 49 tracks, 49 um high |
-| Row B (above) | the Miller capacitors of A1 and A2, CGB, CGA, CPA and CPB side by side, RPA and RPB, RSA and RSB, the input pair, the MR, MLA and MLB array, RGA, RGB, RIA, RIB |
+| Row A (below) | A1 and A2 (MT, M1 and M2, M3 and M4 with their dummy, RD3 and RD4 with their dummies, M7, M6, MOFF, RZ), the mirror bank (MP0, MPR, MPL, MPN, MPT, MND, MNO), the pair replicas (RX0, MX0, RXR, MXR), the enable and bias devices |
+| Channel | one Metal4 or Metal5 track a net (VSS has two), 52 um high |
+| Row B (above) | the Miller capacitors of A1 and A2, RPA and RPB, RSA and RSB, the input pair, the MR, MLA and MLB array, RGA, RGB, RIA, RIB, then RB and R1 with its dummies |
+| Over row B | CPB and CPA over RSA, RSB and the pair, CGA and CGB over the array's first half |
 
-The strip was kept rather than folded. Row B's detector, from CGB to RI, takes 431
-um of the 559 um, the array alone 202 um, so a squarer outline would have to split
-the detector over a second channel, away from its capacitors, and lengthen RF, GA
-and GLA, the wiring that costs detector output (see below).
+The detector's four capacitors stand 12 um above row B's devices, on the pair and
+on the array they feed, rather than in the row. Their plates come down on 0.5 um
+Metal5 straps to the channel's edge and continue as Metal3 risers. That took 135 um
+out of row B, which then had room for RB and R1, so the drain-source degeneration
+of the op-amps cost no area. The strip was kept rather than folded, because a
+second channel would lengthen RF, GA and GLA.
 
 Every device has its own guard ring (substrate ring for nMOS and rppd, n-well ring for
 pMOS), so the wells of MX0, MXR and the input pair are tied to their own bodies (X0,
 XR and TAIL). Each terminal is strapped on Metal2 to a Metal3 riser beside its device,
-and each riser ends with a Via3 on its net's track. The tracks are ordered so that
-risers from the two rows can overlap in height only on the few nets both rows use
-(row B's nets on top, shared nets, row A's nets below). VSS has a track for each row,
-joined at the left end. Row B is moved along in 0.3 um steps until no riser meets
-another; today it needs no move.
+and each riser ends with a Via3 on its net's track. The drain and source risers stand
+0.3 um outside the device, the body and gate risers further out. The tracks are
+ordered so that risers from the two rows can overlap in height only on the few nets
+both rows use (row B's nets on top, shared nets, row A's nets below). VSS has a track
+for each row, joined at the left end. Row B is moved along in 0.3 um steps until no
+riser comes within 0.55 um of another where their heights, with the via pads, come
+within 0.8 um; today it needs no move.
 
 The supplies have 1.0 um tracks, the sources of MR, MLA and MLB and DMR 1.5 um
-tracks, DA and DB 0.6 um tracks with 1 um gaps. RF, GA and GLA, which carry the
-signal into the detector, are the top three tracks, side by side. DAK, DBK and DMRK
-are Kelvin taps: they carry no current and bring the drain voltage from the middle
-of the array to RIA, RIB and A2's input.
+tracks, and the detector's RF nets 0.3 um tracks with 1 um gaps. These come first,
+in the order GLA, DA, GA, GLB, RF, DB, GB, so that the two sides see alike loads
+and DA and DB, which move in opposite phase, lie 5 um apart. DA and DB run on
+Metal5 over empty Metal4 slots, and Metal5 in the channel is theirs alone. DAK, DBK
+and DMRK are Kelvin taps: they carry no current and bring the drain voltage from the
+middle of the array to RIA, RIB and A2's input. DMRK's tap stands between DAK's and
+DBK's, and the DAK track lies next to the detector's tracks, far from DBK.
 
 ## Matching
 
 | Devices | Arrangement |
 |---|---|
-| MR, MLA, MLB | 28 one-finger units of 1.72/1 in one row (12 MR, 8 MLA, 8 MLB), a dummy at each end; the half pattern R A B R A B R R B A R B A R is mirrored. Each half alone already puts the three groups on its own centre, so the mirror adds symmetry about the Kelvin taps |
+| MR, MLA, MLB | 28 one-finger units of 1.72/1 in one row (12 MR, 8 MLA, 8 MLB), a dummy at each end; the half pattern R A B R A B R R B A R B A R is mirrored. Each half alone already puts the three groups on its own centre, so the mirror adds symmetry about the Kelvin taps. The units stand 1.8 um apart past the gate riser, against 3.2 um between other devices |
 | MPA, MPB | each split in two halves of four fingers, placed A B B A |
 | M1, M2 of A1 and A2 | each split in two halves, placed A B B A |
 | M3, M4 of A1 and A2 | three one-finger units of 4/3 each about a dummy, placed A B B D A A B, which puts both centroids on the dummy |
+| RD3, RD4 of A1 and A2 | each as two 19.25 um segments in series, placed dummy A B B A dummy. B's segments are joined on Metal2 at the far heads, A's on a Metal3 strap above that |
 | RSA, RSB | each split in two halves of 1 um width, placed dummy A B B A dummy |
 | R1 | three segments of 25.7 um in series between a dummy segment at each end |
 
@@ -53,10 +62,10 @@ The dummies are tied to VSS on every terminal.
 ## Checks and figures
 
 `signoff run signoff/kw_core.toml` (extracted core, capacitance only) gives zero DRC
-errors, an LVS match, 1,673 fF of wiring capacitance and SIGNOFF PASS in about 9 s.
-The layout fault tests/faults/array_dummy_wired.patch wires the two array dummies as
-MLA units, and LVS catches it (MLA's W = 17.2 um in the layout against 13.76 um in
-the schematic).
+errors, an LVS match of 61 devices and 18 ports, 1,787 fF of wiring capacitance and
+SIGNOFF PASS in about 9 s. The layout fault tests/faults/array_dummy_wired.patch
+wires the two array dummies as MLA units, and LVS catches it (MLA's W = 17.2 um in
+the layout against 13.76 um in the schematic).
 
 `make layout` prints these figures, measured on the written GDS:
 
@@ -74,16 +83,16 @@ the resistance of the drain and source paths of MR, MLA and MLB from its own geo
 and writes build/kw_core_series.spice. It uses the typical figures of the kit's Magic
 extraction rules (Metal1 110 mohm/sq, Metal2 to Metal4 88 mohm/sq, 17 ohm a
 diffusion contact, 9 ohm a via cut). A unit's own path (contacts, stripe, Via1,
-strap, Via2, riser, Via3) is 33 to 36 ohm in the 1.72 um units, most of it in the
+strap, Via2, riser, Via3) is about 35 ohm in the 1.72 um units, most of it in the
 three single vias, and it is nearly the same in every unit, so it cancels between MR
 and the loads to first order. The track part is solved as a resistor line with the units' currents.
 Each figure below is the group's mean drop over its total current:
 
 | Group | Source (ohm) | Drain (ohm) |
 |---|---|---|
-| MR, 12 units | 2.506 | 3.267 |
-| MLA, 8 units | 3.995 | 2.944 |
-| MLB, 8 units | 4.665 | 3.369 |
+| MR, 12 units | 2.732 | 2.761 |
+| MLA, 8 units | 4.323 | 2.110 |
+| MLB, 8 units | 4.700 | 2.520 |
 
 benches/load.sp puts each source figure as a resistor in series with its probe (SR, SA,
 SB). MR's drain drop is given to A2 as a current-controlled source that lowers its V by
