@@ -12,31 +12,38 @@ snap internal
 # Channel tracks, top (next to row B) to bottom (next to row A): nets of row B
 # alone, nets of both rows, nets of row A alone. Risers of the two rows then
 # overlap in height only on the shared tracks. VSS has a track for each row,
-# joined at the left end of the channel. The tuned devices' drains and sources
-# come next to the RF tracks, so that their risers are short and of nearly one
-# length; DMR joins them although MXR and A2 reach it from row A.
+# joined at the left end of the channel. The detector's RF nets come first,
+# ordered so that the A and B sides see alike loads and DA and DB stay apart.
+# The tuned devices' sources and DMR follow; DMR joins them although MXR and A2
+# reach it from row A.
 # DAK, DBK and DMRK carry no current: they take OUTA's, OUTB's and A2's reading
-# of the drains from the middle of the array (Kelvin taps).
+# of the drains from the middle of the array (Kelvin taps). DAK and DBK lie
+# apart, and DMR's tap stands between theirs, as DA and DB move in opposite phase.
 set tracks {
-    GA RF GLA SA DA SR DMR DB SB DAK DMRK DBK GLB GB SPB VSS SPA OUTA OUTB
-    VG TAIL a1_X a1_CZ a2_X a2_CZ
-    VSS_A V a2_CSRC a2_D1 VGO a1_CSRC a1_D1 PGO VREF R1P R1N X0 SX0 XR SXR
-    PB NB ENB EN NBB IBLNA IBBB PG VDD
+    GLA DA GA GLB RF DB GB DAK SA SR SB DMR DMRK DBK SPB VSS SPA OUTA OUTB R1N
+    VG TAIL R1P PB NB a1_X a1_CZ a2_X a2_CZ
+    VSS_A a1_S3 a1_S4 a2_S3 a2_S4 V a2_CSRC a2_D1 VGO a1_CSRC a1_D1 PGO VREF X0 SX0 XR SXR
+    ENB EN NBB IBLNA IBBB PG VDD
 }
 set split_nets {VSS}
 set track_pitch 0.7
 set track_width 0.3
-# Supplies and the tuned devices' drains and sources get wide tracks. RF, GA,
-# GLA, DA and DB carry RF, and each femtofarad on them costs detector output:
-# RF, GA and GLA lie side by side at the top, where they move together and their
-# risers are short, and DA and DB are kept apart between quiet tracks; all get
-# wider gaps.
-set wide_tracks {VDD 1.0 VSS 1.0 VSS_A 1.0 SA 1.5 SB 1.5 SR 1.5 DA 0.6 DB 0.6 DMR 1.5}
-set wide_gaps {GLA 1.0 DA 1.0 DB 1.0 DAK 1.0 DBK 1.0}
-set kelvin {DA DAK DB DBK DMR DMRK}
+# Supplies and the tuned devices' sources get wide tracks. Each femtofarad on
+# the detector's RF nets costs detector output, so their tracks are narrow with
+# 1 um gaps. Wider gaps gave no less capacitance, as the longer risers and the
+# substrate took back what the neighbours lost.
+set wide_tracks {VDD 1.0 VSS 1.0 VSS_A 1.0 SA 1.5 SB 1.5 SR 1.5 DMR 1.5}
+set wide_gaps {GA 1.0 RF 1.0 GLA 1.0 DA 1.0 GLB 1.0 GB 1.0 DB 1.0 DAK 1.0 DBK 1.0}
+set kelvin {DA DAK DMR DMRK DB DBK}
+# DA and DB run on Metal5 over empty Metal4 slots, away from GLA and GLB and
+# further from the substrate; Metal5 in the channel is theirs alone.
+set m5_tracks {DA DB}
 
-# spaces between devices and between the rows and the channel
+# spaces between devices and between the rows and the channel. The pair and
+# the array units stand closer, with only the next device's body and drain
+# risers in the gap, which shortens the detector's RF wiring.
 set gap_device 3.2
+set gap_tight 1.8
 set channel_margin 1.5
 
 # ---------------------------------------------------------------- drawing
@@ -172,9 +179,11 @@ proc track_y {net} { global track_at channel_top; return [expr {$channel_top + [
 # ---------------------------------------------------------------- MOS
 
 # A MOS device with its straps. w is the finger width, as the generator takes it.
-# nets: drain gate source body. Returns the x where the next device may start.
-proc mos {inst type w l nf nets row x} {
+# nets: drain gate source body. Returns the x where the next device may start,
+# gap (gap_device unless given) past the gate riser.
+proc mos {inst type w l nf nets row x {gap ""}} {
     global gap_device row_y
+    if {$gap eq ""} { set gap $gap_device }
     set face [expr {$row eq "A" ? 1 : -1}]
     # Gate contacts on both ends, as one row brings the ring too close for pSD.i
     # and pSD.j. Fingers under 1.6 um leave no room for a Metal2 strap between
@@ -223,8 +232,8 @@ proc mos {inst type w l nf nets row x} {
         set bar 0.2
     }
     set x1 [expr {$cx + $bx1}]; set x2 [expr {$cx + $bx2}]
-    set xd [expr {$x1 - 0.6}]; set xb [expr {$x1 - 1.2}]
-    set xs [expr {$x2 + 0.6}]; set xg [expr {$x2 + 1.2}]
+    set xd [expr {$x1 - 0.3}]; set xb [expr {$x1 - 1.2}]
+    set xs [expr {$x2 + 0.3}]; set xg [expr {$x2 + 1.2}]
 
     foreach v $dx { sdvia $v $yd }
     # straps run 0.05 um past the end stripes for Via1's Metal2 endcap (M2.c1)
@@ -262,7 +271,7 @@ proc mos {inst type w l nf nets row x} {
     global paths
     dict set paths $inst [dict create w $w cy $cy \
         D [list $nd [lindex $dx end] $yd $xd] S [list $ns [lindex $sx 0] $ys $xs]]
-    return [expr {$xg + $gap_device - 1.5}]
+    return [expr {$xg + $gap - 1.5}]
 }
 
 # Via1 on a source or drain stripe, Metal1 lengthened along the stripe
@@ -346,39 +355,134 @@ proc resarray {inst w l units row x} {
     return [expr {$cx + ($k - 1) * $pitch + $bx2 + 0.6 + $gap_device}]
 }
 
+# Two matched resistors, each as two segments in series, placed dummy A B B A
+# dummy. B's segments are joined on Metal2 at the far heads, and A's on a
+# Metal3 strap above it. nets_a, nets_b: the two ends of each resistor.
+proc respair {inst w l nets_a nets_b row x} {
+    global gap_device row_y
+    set cell [kitcell rppd [list w $w l [expr {$l / 2.0}] bar 0 guard 1]]
+    lassign [cellbbox $cell] bx1 by1 bx2 by2
+    lassign [celllabel $cell R1] r1x r1y
+    lassign [celllabel $cell R2] r2x r2y
+    set pitch [expr {$bx2 - $bx1 + 1.8}]
+    if {$row eq "A"} {
+        set cy [expr {[dict get $row_y A] - $by2}]
+        set near $r1y; set far $r2y
+    } else {
+        set cy [expr {[dict get $row_y B] - $by1}]
+        set near $r2y; set far $r1y
+    }
+    set yn [expr {$cy + $near}]
+    set yf [expr {$cy + $far}]
+    set cx [expr {$x + 1.5 - $bx1}]
+    set xs {}
+    foreach name {DL A0 B0 B1 A1 DR} {
+        set xk [expr {$cx + [llength $xs] * $pitch}]
+        place $cell ${inst}_$name $xk $cy
+        lappend xs $xk
+    }
+    lassign $xs xdl xa0 xb0 xb1 xa1 xdr
+
+    # dummies: both heads on VSS
+    foreach xk [list $xdl $xdr] name {DL DR} {
+        hstrap m2 [expr {$xk - 0.3}] [expr {$xk + 0.3}] $yn 0.4
+        riser VSS $xk $yn m2 "${inst}_$name A"
+        set xr [expr {$xk + $bx2 + 0.6}]
+        hstrap m2 $xk $xr $yf 0.4
+        riser VSS $xr $yf m2 "${inst}_$name B"
+    }
+
+    # near heads to the channel
+    foreach xk [list $xa0 $xb0 $xb1 $xa1] net [list [lindex $nets_a 0] [lindex $nets_b 0] [lindex $nets_b 1] [lindex $nets_a 1]] {
+        hstrap m2 [expr {$xk - 0.3}] [expr {$xk + 0.3}] $yn 0.4
+        riser $net $xk $yn m2 "$inst $net"
+    }
+
+    # far heads joined
+    hstrap m2 $xb0 $xb1 $yf 0.4
+    foreach xk [list $xa0 $xa1] {
+        hstrap m2 [expr {$xk - 0.3}] [expr {$xk + 0.3}] $yf 0.4
+        via 2 $xk $yf square
+    }
+    hstrap m3 $xa0 $xa1 $yf 0.4
+    return [expr {$xdr + $bx2 + 0.6 + $gap_device}]
+}
+
 # ---------------------------------------------------------------- MIM
 
 # A MIM capacitor in row B with its plates strapped down towards the channel.
 # nets: top plate, bottom plate. Returns the x where the next device may start.
-proc mim {inst size nets x} {
+# A lifted capacitor stands over row B's devices, and its plates go straight
+# down to their tracks on narrow Metal5 straps, which pass above the devices'
+# own wiring.
+proc mim {inst size nets x {lift 0}} {
     global row_y gap_device
     set cell [kitcell cap_cmim [list w $size l $size]]
     lassign [cellbbox $cell] bx1 by1 bx2 by2
     set drop 4.0
     set cx [expr {$x + 1.5 - $bx1}]
-    set cy [expr {[dict get $row_y B] + $drop - $by1}]
+    set cy [expr {[dict get $row_y B] + $drop + $lift - $by1}]
     place $cell $inst $cx $cy
     lassign $nets ntop nbot
     set yb [expr {$cy + $by1}]
     set half [expr {$size / 2.0}]
+    set xb [expr {$cx - $half / 2}]
+    set xt [expr {$cx + $half / 2}]
+    if {$lift > 0} {
+        set xb [free_x $nbot $xb]
+        set xt [free_x $ntop $xt]
+    }
+    set ypad [expr {$yb - $drop + 1.6}]
+
+    # top plate: TopMetal1 tab past the plate, TopVia1 to a Metal5 pad
+    rect m6 [expr {$xt - 1.0}] [expr {$ypad - 0.8}] [expr {$xt + 1.0}] [expr {$cy + $half - 1.0}]
+    rect m5 [expr {$xt - 0.6}] [expr {$ypad - 1.1}] [expr {$xt + 0.6}] [expr {$ypad + 0.6}]
+    rect via5 [expr {$xt - 0.31}] [expr {$ypad - 0.31}] [expr {$xt + 0.31}] [expr {$ypad + 0.31}]
+
+    if {$lift > 0} {
+        global channel_top channel_margin
+        set ydrop [expr {$channel_top + $channel_margin / 2}]
+        riser $nbot $xb $ydrop m5 [expr {$yb + 0.25}]
+        riser $ntop $xt $ydrop m5 [expr {$ypad - 0.85}]
+        return [expr {$cx + $bx2 + $gap_device}]
+    }
 
     # bottom plate: Metal5 tab, via4 and via3 onto a riser
-    set xb [expr {$cx - $half / 2}]
     rect m5 [expr {$xb - 0.5}] [expr {$yb - $drop + 0.5}] [expr {$xb + 0.5}] [expr {$yb + 0.5}]
     via 4 $xb [expr {$yb - $drop + 1.0}] square
     via 3 $xb [expr {$yb - $drop + 1.0}] square
     riser $nbot $xb [expr {$yb - $drop + 1.0}] m3
 
-    # top plate: TopMetal1 tab past the plate, TopVia1 to a Metal5 pad
-    set xt [expr {$cx + $half / 2}]
-    set ypad [expr {$yb - $drop + 1.6}]
-    rect m6 [expr {$xt - 1.0}] [expr {$ypad - 0.8}] [expr {$xt + 1.0}] [expr {$cy + $half - 1.0}]
-    rect m5 [expr {$xt - 0.6}] [expr {$ypad - 1.1}] [expr {$xt + 0.6}] [expr {$ypad + 0.6}]
-    rect via5 [expr {$xt - 0.31}] [expr {$ypad - 0.31}] [expr {$xt + 0.31}] [expr {$ypad + 0.31}]
+    # top plate pad onto a riser
     via 4 $xt [expr {$ypad - 0.6}] square
     via 3 $xt [expr {$ypad - 0.6}] square
     riser $ntop $xt [expr {$ypad - 0.6}] m3
     return [expr {$cx + $bx2 + $gap_device}]
+}
+
+# The first x from x0 outwards, in 0.1 um steps, where a capacitor's riser
+# meets no other riser within 0.7 um, which leaves room for its via pads
+proc free_x {net x0} {
+    global risers
+    for {set k 0} {$k < 100} {incr k} {
+        set x [expr {$x0 + ($k % 2 ? 1 : -1) * 0.1 * (($k + 1) / 2)}]
+        set free 1
+        dict for {other list} $risers {
+            foreach r $list {
+                if {abs([lindex $r 0] - $x) < 0.7} { set free 0; break }
+            }
+            if {!$free} { break }
+        }
+        if {$free} { return $x }
+    }
+    error "no free x for $net near $x0"
+}
+
+# Width of a MIM capacitor's cell with the spaces on both sides
+proc mim_width {size} {
+    global gap_device
+    lassign [cellbbox [kitcell cap_cmim [list w $size l $size]]] bx1 by1 bx2 by2
+    return [expr {$bx2 - $bx1 + 1.5 + $gap_device}]
 }
 
 # ---------------------------------------------------------------- floorplan
@@ -393,6 +497,10 @@ dict set row_y B [expr {$channel_top + $channel_margin}]
 
 # ---------------------------------------------------------------- row A: A1, A2
 
+# RD3 and RD4 of each op-amp, from xschem/kw_opamp.sch
+set rd_w 2
+set rd_l 38.5
+
 set x 0.0
 foreach amp {a1 a2} {
     if {$amp eq "a1"} { lassign {R1P VREF PGO} inp inn out } else { lassign {DMRK V VGO} inp inn out }
@@ -405,12 +513,14 @@ foreach amp {a1 a2} {
     }
     # mirror load as three one-finger units each, placed A B B D A A B, so that
     # both centroids fall on the dummy D
-    set m3 [list ${amp}_D1 ${amp}_D1 VSS VSS]
-    set m4 [list ${amp}_X ${amp}_D1 VSS VSS]
+    set m3 [list ${amp}_D1 ${amp}_D1 ${amp}_S3 VSS]
+    set m4 [list ${amp}_X ${amp}_D1 ${amp}_S4 VSS]
     set md {VSS VSS VSS VSS}
     foreach {name nets} [list M3_0 $m3 M4_0 $m4 M4_1 $m4 MD $md M3_1 $m3 M3_2 $m3 M4_2 $m4] {
         set x [mos ${amp}_$name sg13_lv_nmos 4 3 1 $nets A $x]
     }
+    # source degeneration RD3 and RD4 in halves, placed A B B A between dummies
+    set x [respair ${amp}_RD $rd_w $rd_l [list ${amp}_S3 VSS] [list ${amp}_S4 VSS] A $x]
     set x [mos ${amp}_M7 sg13_lv_pmos 2 1 4 [list $out PB VDD VDD] A $x]
     set x [mos ${amp}_M6 sg13_lv_nmos 4 1 4 [list $out ${amp}_X VSS VSS] A $x]
     set x [mos ${amp}_MOFF sg13_lv_nmos 0.5 0.13 1 [list ${amp}_X ENB VSS VSS] A $x]
@@ -438,22 +548,14 @@ set x [mos MPI sg13_lv_pmos 1 0.13 1 {ENB EN VDD VDD} A $x]
 set x [mos MNI sg13_lv_nmos 0.5 0.13 1 {ENB EN VSS VSS} A $x]
 set x [mos MPB0 sg13_lv_pmos 2 1 1 {PB PB VDD VDD} A $x]
 set x [mos MPUB sg13_lv_pmos 0.5 0.13 1 {PB EN VDD VDD} A $x]
-set x [res RB 0.5 253 11 {PB NB} A $x]
 set x [mos MNEN sg13_lv_nmos 2 0.13 1 {NB EN VSS VSS} A $x]
 set x [mos MPUG sg13_lv_pmos 1 0.13 1 {PG EN VDD VDD} A $x]
 set x [mos MNVG sg13_lv_nmos 0.5 0.13 1 {VG ENB VSS VSS} A $x]
 
-# R1: segments in series between a dummy at each end
-set r1_w 2
-set r1_l 77
-set r1_segments 3
-set x [resarray R1D 2 [expr {$r1_l / double($r1_segments)}] {L {VSS VSS}} A $x]
-set x [res R1 $r1_w $r1_l $r1_segments {R1P R1N} A $x]
-set x [resarray R1D 2 [expr {$r1_l / double($r1_segments)}] {R {VSS VSS}} A $x]
-
 set row_a_end $x
 
-# Risers must not meet within 0.55 um in x where their heights overlap, unless
+# Risers must not meet within 0.55 um in x where their heights, with the via
+# pads at their ends, come within 0.8 um of each other, unless
 # they are one net's on one line
 proc clashes {} {
     global risers
@@ -461,7 +563,7 @@ proc clashes {} {
     set spans [list]
     dict for {net list} $risers {
         foreach r $list {
-            lassign $r rx ry
+            lassign $r rx ry from
             lappend spans [list $net $rx [expr {min($ry, [track_y $net])}] [expr {max($ry, [track_y $net])}]]
         }
     }
@@ -471,7 +573,7 @@ proc clashes {} {
             lassign $b nb xb b1 b2
             set dx [expr {abs($xa - $xb)}]
             set apart [expr {$na ne $nb ? $dx < 0.55 : $dx > 0.01 && $dx < 0.55}]
-            if {$apart && $a1 < $b2 + 0.3 && $b1 < $a2 + 0.3 && $xa <= $xb && $a ne $b} {
+            if {$apart && $a1 < $b2 + 0.8 && $b1 < $a2 + 0.8 && $xa <= $xb && $a ne $b} {
                 lappend clash "$na at $xa and $nb at $xb"
             }
         }
@@ -495,7 +597,7 @@ set ml_units 8
 set array_dummies 1
 # half of the common-centroid row (A: MLA, B: MLB, R: MR); the other half mirrors it
 set array_half_pattern {R A B R A B R R B A R B A R}
-set array_middle_gap 1.6
+set array_middle_gap 3.0
 # RSA, RSB: each as two halves of half the width
 set rs_w 2
 set rs_l 2.2
@@ -513,18 +615,20 @@ set cg_size 36
 # A1's and A2's Miller capacitors stand in row B as well
 set cc_size 45
 
+# R1: segments in series between a dummy at each end
+set r1_w 2
+set r1_l 77
+set r1_segments 3
+# height of the detector's capacitors over row B's devices
+set cap_lift 12
+
 proc row_b {x0} {
     global pair_w pair_l pair_fingers unit_w unit_l mr_units ml_units array_dummies array_half_pattern
-    global rs_w rs_l rp_w rp_l rg_w rg_l ri_w ri_l cp_size cg_size cc_size array_middle_gap kelvin
+    global rs_w rs_l rp_w rp_l rg_w rg_l ri_w ri_l cp_size cg_size cc_size array_middle_gap kelvin cap_lift gap_tight
     set x $x0
     # the RF plates side by side keep RF short
     set x [mim a1_CC $cc_size {a1_X a1_CZ} $x]
     set x [mim a2_CC $cc_size {a2_X a2_CZ} $x]
-    set x [mim CGB $cg_size {VSS GLB} $x]
-    set x [mim CGA $cg_size {RF GLA} $x]
-    set x [mim CPA $cp_size {RF GA} $x]
-    set x [mim CPB $cp_size {VSS GB} $x]
-
     # gate bias and degeneration ahead of the pair, so that the pair's drains run
     # straight into the array; RSA and RSB ABBA in halves of half the width
     set x [resarray RP $rp_w $rp_l {A {GA VSS} B {GB VSS}} B $x]
@@ -532,11 +636,15 @@ proc row_b {x0} {
         DL {VSS VSS} A0 {TAIL SPA} B0 {TAIL SPB} B1 {TAIL SPB} A1 {TAIL SPA} DR {VSS VSS}
     } B $x]
 
+    set x_rs_end $x
+
     # input pair, ABBA
     set half [expr {$pair_fingers / 2}]
     foreach {name nets} {MPA_0 {DA GA SPA TAIL} MPB_0 {DB GB SPB TAIL} MPB_1 {DB GB SPB TAIL} MPA_1 {DA GA SPA TAIL}} {
-        set x [mos $name sg13_lv_pmos $pair_w $pair_l $half $nets B $x]
+        set x [mos $name sg13_lv_pmos $pair_w $pair_l $half $nets B $x $gap_tight]
     }
+
+    set x_pair_end $x
 
     # MR, MLA and MLB units in one common-centroid row: a mirrored half pattern
     set pattern [concat $array_half_pattern [lreverse $array_half_pattern]]
@@ -558,15 +666,34 @@ proc row_b {x0} {
         }
         set name [dict get {R MR A MLA B MLB D MD} $unit]_[dict get $count $unit]
         dict incr count $unit
-        set x [mos $name sg13_lv_nmos $unit_w $unit_l 1 [dict get $unit_nets $unit] B $x]
+        set x [mos $name sg13_lv_nmos $unit_w $unit_l 1 [dict get $unit_nets $unit] B $x $gap_tight]
         incr index
     }
+    set x_array_end $x
     if {[dict get $count R] != $mr_units || [dict get $count A] != $ml_units || [dict get $count B] != $ml_units} {
         error "array_half_pattern does not hold mr_units and ml_units"
     }
 
-    set x [resarray RG $rg_w $rg_l {A {VG GLA} B {VG GLB}} B $x]
+    # The detector's capacitors stand over the pair and over the array, so that
+    # RF, GA and GLA need no track of their own beyond the devices they join.
+    # CPA ends over the pair's last half and CGA starts over the array's first
+    # units, which keeps RF between their top plates short.
+    set x_cp [expr {$x_pair_end - [mim_width $cp_size] * 2}]
+    set x_cp [mim CPB $cp_size {VSS GB} $x_cp $cap_lift]
+    mim CPA $cp_size {RF GA} $x_cp $cap_lift
+    set x_cg [mim CGA $cg_size {RF GLA} $x_pair_end $cap_lift]
+    mim CGB $cg_size {VSS GLB} $x_cg $cap_lift
+
+    # the gate ends on the near heads keep GLA and GLB short
+    set x [resarray RG $rg_w $rg_l {A {GLA VG} B {GLB VG}} B $x]
     set x [resarray RI $ri_w $ri_l {A {DAK OUTA} B {DBK OUTB}} B $x]
+
+    # RB and R1 stand in row B, where the detector left room
+    global r1_w r1_l r1_segments
+    set x [res RB 0.5 253 11 {PB NB} B $x]
+    set x [resarray R1D 2 [expr {$r1_l / double($r1_segments)}] {L {VSS VSS}} B $x]
+    set x [res R1 $r1_w $r1_l $r1_segments {R1P R1N} B $x]
+    set x [resarray R1D 2 [expr {$r1_l / double($r1_segments)}] {R {VSS VSS}} B $x]
     return $x
 }
 
@@ -591,17 +718,29 @@ if {[llength [clashes]]} { error "riser clash: [join [clashes] {; }]" }
 
 dict for {net list} $risers {
     set yt [track_y $net]
+    set on_m5 [expr {[lsearch -exact $m5_tracks $net] >= 0}]
     set xs {}
     foreach r $list {
-        lassign $r rx ry from
+        lassign $r rx ry from tag
         if {$from eq "m2"} { via 2 $rx $ry strap }
-        if {$from eq "m4"} { via 3 $rx $ry vh }
+        if {$from eq "m4"} {
+            # a Kelvin tap leaves its drain's track
+            via 3 $rx $ry vh
+            if {[lsearch -exact $m5_tracks [dict get [lreverse $kelvin] $net]] >= 0} { via 4 $rx $ry hv }
+        }
+        if {$from eq "m5"} {
+            # a capacitor plate's strap turns into a riser at the channel's edge
+            vstrap m5 $rx $tag $ry 0.5
+            via 4 $rx $ry square
+            via 3 $rx $ry square
+        }
         vstrap m3 $rx $ry $yt
         via 3 $rx $yt vh
+        if {$on_m5} { via 4 $rx $yt hv }
         lappend xs $rx
     }
     set xs [lsort -real $xs]
-    hstrap m4 [lindex $xs 0] [lindex $xs end] $yt [dict get $track_w $net]
+    hstrap [expr {$on_m5 ? "m5" : "m4"}] [lindex $xs 0] [lindex $xs end] $yt [dict get $track_w $net]
 }
 
 # split tracks joined at the left end
