@@ -21,12 +21,12 @@ An rppd like R1 in kw_core, so I*RL holds over corners.
 5 um wide for the 1 mA it carries} 120 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=MCAS l=0.13u w=100u ng=50 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l3 lab=OUT}
-C {lab_pin.sym} -20 -300 0 0 {name=l4 lab=VCAS}
+C {lab_pin.sym} -20 -300 0 0 {name=l4 lab=VCG}
 C {lab_pin.sym} 20 -270 0 1 {name=l5 lab=CSD}
 C {lab_pin.sym} 20 -300 0 1 {name=l6 lab=VSS}
 T {same size as MCS, so the Miller gain at CSD is about 1.
 A narrower cascode needs more Vds at 1.08 V than the
-stack has beside I*RL} 120 -320 0 0 0.2 0.2 {}
+stack has beside I*RL. Its gate VCG is switched for the blanking} 120 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -140 0 0 {name=MCS l=0.13u w=100u ng=50 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -170 0 1 {name=l7 lab=CSD}
 C {lab_pin.sym} -20 -140 0 0 {name=l8 lab=GATE}
@@ -144,9 +144,59 @@ C {lab_pin.sym} 2980 -140 0 0 {name=l77 lab=BLANK}
 C {lab_pin.sym} 3020 -110 0 1 {name=l78 lab=VSS}
 C {lab_pin.sym} 3020 -140 0 1 {name=l79 lab=VSS}
 T {shorts RFIN, which the coil holds at 0 V, so the release moves no operating point.
-Its source at VSS gives it the whole VDD of drive at ss_cold, where a switch at the
-0.5 V gate level stays off. 10/0.13: about 100 ohm against the 580 ohm of C_m, and
-15 fF off, which the match absorbs} 3120 -160 0 0 0.2 0.2 {}
+About 100 ohm against the 580 ohm of C_m: RFIN keeps 1/35 of its swing while blanked,
+which keeps MCS small-signal at -20 dBm. 15 fF off, which the match absorbs} 3120 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 60 0 0 {name=MPCAS l=0.13u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 30 0 1 {name=l80 lab=VCAS}
+C {lab_pin.sym} 2980 60 0 0 {name=l81 lab=BLANK}
+C {lab_pin.sym} 3020 90 0 1 {name=l82 lab=VCG}
+C {lab_pin.sym} 3020 60 0 1 {name=l83 lab=VDD}
+T {passes VCAS to the cascode gate. At 20 um the Cgd of MCAS moved VCG enough to
+cost 0.03 dB of NF; at 80 um NF, gain and RF at the detector are within 0.02 dB of a
+cascode gate tied to VCAS} 3120 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 220 0 0 {name=MNCAS l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 190 0 1 {name=l84 lab=VCG}
+C {lab_pin.sym} 2980 220 0 0 {name=l85 lab=BLANK}
+C {lab_pin.sym} 3020 250 0 1 {name=l86 lab=VSS}
+C {lab_pin.sym} 3020 220 0 1 {name=l87 lab=VSS}
+T {turns MCAS off while ZERO is high, so no RF current reaches OUT} 3120 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3400 60 0 0 {name=MZP3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3420 30 0 1 {name=l88 lab=VDD}
+C {lab_pin.sym} 3380 60 0 0 {name=l89 lab=BLANK}
+C {lab_pin.sym} 3420 90 0 1 {name=l90 lab=BLANKB}
+C {lab_pin.sym} 3420 60 0 1 {name=l91 lab=VDD}
+T {third inverter: the dummy turns off one gate delay after MCAS turns on,
+so CSD never loses its current} 3520 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 220 0 0 {name=MZN3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3420 190 0 1 {name=l92 lab=BLANKB}
+C {lab_pin.sym} 3380 220 0 0 {name=l93 lab=BLANK}
+C {lab_pin.sym} 3420 250 0 1 {name=l94 lab=VSS}
+C {lab_pin.sym} 3420 220 0 1 {name=l95 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 400 0 0 {name=MDUM l=0.13u w=100u ng=50 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 370 0 1 {name=l96 lab=DUMD}
+C {lab_pin.sym} 2980 400 0 0 {name=l97 lab=VDG}
+C {lab_pin.sym} 3020 430 0 1 {name=l98 lab=CSD}
+C {lab_pin.sym} 3020 400 0 1 {name=l99 lab=VSS}
+T {dummy cascode: takes the current of MCS while ZERO is high. Same size and gate
+level as MCAS, so CSD and the gate charge of MCS are those of normal operation and
+the gate, which RBIAS holds for 0.35 us, gets no step at release} 3120 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3000 560 0 0 {name=RLD w=5e-6 l=10.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3000 530 0 1 {name=l100 lab=VDD}
+C {lab_pin.sym} 3000 590 0 1 {name=l101 lab=DUMD}
+T {copy of RL: gives MDUM the Vds of MCAS. With its drain at VDD, DIBL lifted CSD
+by 30 mV and left 25 uV at A - B 0.5 us after the release} 3120 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3400 400 0 0 {name=MPDUM l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3420 370 0 1 {name=l102 lab=VCAS}
+C {lab_pin.sym} 3380 400 0 0 {name=l103 lab=BLANKB}
+C {lab_pin.sym} 3420 430 0 1 {name=l104 lab=VDG}
+C {lab_pin.sym} 3420 400 0 1 {name=l105 lab=VDD}
+T {passes VCAS to the dummy's gate while ZERO is high} 3520 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 560 0 0 {name=MNDUM l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3420 530 0 1 {name=l106 lab=VDG}
+C {lab_pin.sym} 3380 560 0 0 {name=l107 lab=BLANKB}
+C {lab_pin.sym} 3420 590 0 1 {name=l108 lab=VSS}
+C {lab_pin.sym} 3420 560 0 1 {name=l109 lab=VSS}
+T {holds the dummy off in normal operation} 3520 540 0 0 0.2 0.2 {}
 
 T {Wire estimates} 2000 160 0 0 0.3 0.3 {}
 C {capa.sym} 2000 260 0 0 {name=CwRFIN m=1 value=5f}
