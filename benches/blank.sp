@@ -1,4 +1,4 @@
-* blank: detector output at -50 dBm with the preamp blanked by ZERO and released
+* blank: detector output with the preamp blanked by ZERO and released, tone at pdbm
 .include $ROOT/spice/kw_board.spice
 .param pdbm=-50
 
@@ -38,9 +38,15 @@ meas tran loud_blanked avg difference from=3.6u to=4u
 let open_mv = 1000*(loud_open - quiet_open)
 let blanked_mv = 1000*(loud_blanked - quiet_blanked)
 let blank_db = 20*log10(abs(open_mv/blanked_mv))
+let leak_mv = abs(blanked_mv)
 
 * what is left of the release 0.5 us after ZERO falls
 let release_uv = 1e6*abs(quiet_open - quiet_blanked)
-print open_mv blanked_mv blank_db release_uv
+
+* largest swing of A - B while the preamp comes back
+meas tran kick_high max difference from=1u to=1.5u
+meas tran kick_low min difference from=1u to=1.5u
+let kick_mv = 1000*max(abs(kick_high - quiet_blanked), abs(kick_low - quiet_blanked))
+print open_mv blanked_mv leak_mv blank_db release_uv kick_mv
 .endc
 .end
