@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reading and hand calculation
 against the specification and the locked limits. Two later cases came from a second
-reading of the plan. The table keeps each case that held, what was changed, and the
+reading of the plan, and cases 13 to 16 from the review of the AC-coupled decision. The table keeps each case that held, what was changed, and the
 bench or run that now watches it. Bench names are those of ``signoff/kaowake.toml``;
 a row marked pending is still on ``signoff/pending`` with its figure.
 
@@ -41,18 +41,18 @@ a row marked pending is still on ``signoff/pending`` with its figure.
    * - 4
      - At the planned areas the 3 sigma offset at A - B equals the output at -58 dBm.
      - high
-     - The output has to clear the threshold plus the offset and the noise (case 12 below).
-       The first cut's offset at A - B is 1.6 mV sigma at tt (load bench, 20 samples), and a
-       one at -50 dBm gives only 4.9 mV at ss_hot, so ITH is 4.6 uA, a trip point of
-       4.0 mV at tt, between the two. -58 dBm is out of reach (doc/notes/kw_det-sensitivity.md).
-     - ``load_error_mismatch`` and ``chain_mismatch`` rows; the model's offset (pending).
+     - The decision is AC-coupled after the baseband gain and zeroed at EN rising, so the
+       detector's and the baseband's offsets leave the decision (cases 13 to 16). What is
+       left is the comparator's offset over the baseband gain and the switches' charge.
+     - ``offset`` bench: ``chain_offset`` (3 sigma 0.15 mV at A - B, 20 samples at tt and
+       ss_hot); ``load_error_mismatch`` and ``chain_mismatch`` rows.
    * - 5
      - A 2 MHz baseband pole leaves 4 to 8% of a one in the next zero at the bit centre.
      - high
-     - Baseband pole at 4 to 5 MHz, decision on the last clock of each bit, word placed
-       at the worst clock phase (the last edge of each bit 376 ns into it).
-     - ``bbtrip`` bench prints ``pole_mhz``; ``chain`` bench. The pattern runs with the
-       clock phase stepped are not built yet (pending).
+     - Baseband pole at 4 MHz or more, decision on the last clock of each bit.
+     - ``bbtrip`` bench: ``bb_pole_low`` and ``bb_pole_high``; ``chain`` bench; the 1010
+       and 1100 patterns with the clock phase stepped by 31 ns at ss_cold and ff_cold
+       (``make patterns``, table in doc/patterns.md).
    * - 6
      - 18 dB of preamp gain at 400 MHz into 0.3 pF is out of reach at 1 mA.
      - medium
@@ -71,8 +71,8 @@ a row marked pending is still on ``signoff/pending`` with its figure.
      - VG is highest at ss_hot and can exceed A2's highest output.
      - high at the crossing
      - A2's output stage swings to the rail; the tuned unit keeps VG near 0.6 V.
-     - ``loop`` bench: ``vg_headroom`` at every corner. The crossing run is not made yet
-       (pending).
+     - ``loop`` bench: ``vg_headroom`` at every corner, and at ss MOS with bcs passives,
+       85 C and 1.08 V (``make crossings``, table in doc/crossings.md).
    * - 9
      - The bias resistor on MLA's coupled gate puts kT/C noise onto the load.
      - medium
@@ -92,22 +92,65 @@ a row marked pending is still on ``signoff/pending`` with its figure.
        strap and via resistance in series with MR, MLA and MLB (50 ohm is 6% of an
        830 ohm load) and a source imbalance (10 ohm gives 1.5 mV at A - B) stay hidden.
      - high
-     - The drawn core's load netlist and the model's offset must include the wire, contact
-       and via resistance of the drain and source nets of MR, MLA and MLB. A load run with
-       10 and 50 ohm added in MLA's source (schematic, tt) gave 2.4% and 13.7% of load
-       error and moved A - B by 3.3 and 17 mV: the source resistance also degenerates the
-       triode device, so the case is worse than the estimate.
-     - Not built yet: the drawn core is pending.
+     - A load run with 10 and 50 ohm added in MLA's source (schematic, tt) gave 2.4% and
+       13.7% of load error, so the source resistance also degenerates the triode device.
+       The layout script computes the series resistance of the drain and source paths of
+       MR, MLA and MLB (straps, contacts and vias) from its own geometry and writes it into
+       a generated include that the load bench uses on the extracted core.
+     - ``signoff/kw_core.toml``: ``load_error`` on the extracted core at every corner, with
+       the generated series resistances; fault ``mla_unit_dropped``.
    * - 12
      - With one ITH at every corner, a ratio of 3 between output and offset does not
        guarantee a one: at ss_hot a one needs the threshold set for ss_cold's offset plus
        its own offset and noise.
      - high
      - The target at every corner is output at least threshold plus 3 sigma offset plus
-       3.85 sigma noise, with one ITH. The first cut shows the case: the detector's own
-       offset at A - B is 2.27 mV sigma at ss_cold and 1.36 mV at ss_hot (load bench, 20
-       samples each), so the trip point must be 7.3 mV at ss_cold, while the one ITH of
-       4.6 uA gives 4.3 mV there and 4.4 mV at ss_hot (bbtrip). A one at ss_hot would
-       then need about 12 mV, and -50 dBm gives 4.9 mV there (chain).
-     - Still open: the target needs the model's offset and noise (pending as
-       ``det_margin``).
+       3.85 sigma noise, with one ITH. With the zeroing the offset is the chain offset
+       after zeroing, and the threshold follows the rppd spread only (about 0.43 mV at
+       A - B), so the output target at -58 dBm is 1.0 mV.
+     - ``det_out`` (1.0 mV at -58 dBm at every corner), ``bb_trip``, ``chain_offset`` and
+       ``cmp_noise`` rows; the miss rate needs the model (pending as ``det_margin``).
+   * - 13
+     - The zeroing stores whatever is on the air when ZERO falls. A host that repeats
+       the word is sending a one half of the time, so about half of the wake attempts
+       would store a one's level and read every bit as zero, and a carrier at the release
+       leaves the receiver deaf for the leak's time constant.
+     - high
+     - The preamp is blanked while ZERO is high: its cascode is turned off and its
+       current steered into a dummy cascode, so the stored level is the quiet one.
+     - ``blank`` bench: ``blank_db``, ``blank_leak`` at -20 dBm and ``blank_release``;
+       ``wake`` bench: EN rises while the word repeats at -50 dBm, ZERO falls inside a
+       one, and the first whole word after 10 us is sliced (``wake_tt`` to
+       ``wake_ff_cold``, ``wake_restart``).
+   * - 14
+     - The loads' W/L that would give the needed output at ss_hot leaves them 18 to 35 mV
+       from the triode edge at the cold corners, where a 3 sigma MR-to-load mismatch
+       saturates a load and -58 dBm compresses. The plan's gain expression predicted a
+       cold-to-hot ratio of 2.3 against the 7.1 measured.
+     - high
+     - The output target is 1.0 mV at -58 dBm, reached within ``op_edge``, because the
+       decision no longer has to clear the detector's offset. V went to 150 mV and the
+       loads to eight units of 1.72/1 a side (doc/notes/kw_det-conversion-attempts.md),
+       and the spread is explained in doc/notes/kw_det-conversion-spread.md.
+     - ``det`` bench: ``det_out`` at every corner and at the crossings; ``op`` bench:
+       ``op_edge``; ``load_error_mismatch``.
+   * - 15
+     - An offset estimate for a coupling at the baseband input omitted the baseband's
+       load resistors and used a gain of 3.4, giving 1.3 mV at 3 sigma.
+     - medium
+     - The coupling sits after the baseband gain of about 8.9, so the baseband's own
+       offset is zeroed too. What is left is the comparator's offset over that gain, and
+       a preamp of 128/1.5 um ahead of the StrongARM brings it within the budget
+       (doc/notes/kw_cmp-offset.md).
+     - ``offset`` bench: ``chain_offset``, 20 samples at tt and ss_hot, 3 sigma 0.15 mV or
+       less at A - B.
+   * - 16
+     - A ZERO window of 4.5 to 7 us is narrower than the rppd-MIM spread plus the sensing
+       gate's share, and a short EN-low time left the RC node half charged, so the next
+       ZERO fell before A - B had settled.
+     - medium
+     - Window 4.5 to 7.5 us, at least 0.5 us after A - B settles; EN low discharges the
+       delay node within 1 us.
+     - ``zero`` bench: ``zero_delay`` and ``zero_restart`` (EN low for 1 us between two
+       starts); ``startup`` bench: ``startup_zero_lead`` and ``startup_release``, which
+       fail when the comparator inputs settle after ZERO falls.
