@@ -1,10 +1,10 @@
 # RF blanking in kw_lna
 
-While ZERO is high, the zeroing after the baseband must store the quiet level even when the host is already sending or a carrier is on the air. kw_lna therefore takes ZERO (high = blank, a logic level from the baseband's delay) and shorts RFIN to VSS while it is high.
+While ZERO is high, the zeroing after the baseband must store the quiet level even when the host is already sending or a carrier is on the air. kw_lna therefore takes ZERO (high = blank, a logic level from the baseband's delay), shorts RFIN to VSS and turns its cascode off while it is high.
 
 | Port | Direction | Function |
 |---|---|---|
-| ZERO | in | high blanks the RF path; tied to VSS in kw_core_env and in every bench until kw_rx wires it |
+| ZERO | in | high blanks the RF path; kw_rx wires it from kw_bb |
 
 ## Design
 
@@ -26,6 +26,19 @@ The first cut of the blanking was a 10/0.13 nMOS from the preamp's AC-coupled ga
 1. Cause: the gate sits near 0.55 V, so the switch had only about 0.5 V of gate drive at 1.08 V, under its threshold at ss_cold. The blank bench gave 32 dB at tt but 0.1 dB at ss_cold. Fix: the switch moved to RFIN, where its source is at VSS.
 2. Cause: the same switch put its channel charge onto the gate when it opened. RBIAS and CIN hold the gate for 0.34 us, and 0.5 to 1 us after the release the quiet level at A - B was still 167 uV away at tt (302 uV at ss_cold). Fix: at RFIN the charge drains through the coil within nanoseconds, and the step left 0.5 us after the release is under 0.1 uV.
 
-## A strong carrier
+## A strong carrier leaked through the RFIN switch
 
-At -20 dBm (the blank bench at tt with pdbm = -20, run by hand on a copy of its deck) the blanked output is 8.9 mV at A - B against -98 mV with the switch open, so about 21 dB. The preamp no longer compresses while blanked, and 8.9 mV is well above the threshold, so a carrier of that size would be stored as part of the quiet level. A larger switch lowers the leak by the square of its width (a 40 um switch would give about 0.6 mV) but puts about 45 fF more on RFIN; a second blanking point after the preamp would be the better way, and it is not built.
+At -20 dBm (the blank bench at tt with pdbm = -20, run by hand on a copy of its deck) the blanked output is 8.9 mV at A - B against -98 mV with the switch open, so about 21 dB. The preamp no longer compresses while blanked, and 8.9 mV is well above the threshold, so a carrier of that size would be stored as part of the quiet level. A larger switch lowers the leak by the square of its width (a 40 um switch would give about 0.6 mV) but puts about 45 fF more on RFIN; a second blanking point after the preamp is the better way, and it is the fix below.
+
+## Second blanking point: the cascode
+
+The preamp now also blanks after its input device. While ZERO is high, MNCAS pulls the cascode gate VCG to VSS and MPCAS opens it from VCAS, so MCAS is off and no RF current reaches OUT. MCS keeps its current, which a dummy cascode of the same size and gate level takes through its own rppd load (RLD), so the gate charge of MCS is that of normal operation and its gate, which RBIAS holds for 0.35 us, gets no step at the release. A third inverter (MZP3, MZN3) turns the dummy off one gate delay after MCAS turns on, so MCS never loses its current. MPCAS is 80 um because at 20 um the Cgd of MCAS moved VCG enough to cost 0.03 dB of NF; at 80 um NF, gain and RF at the detector are within 0.02 dB of a cascode gate tied to VCAS.
+
+With both points the blank bench at -20 dBm gives (runs `blank` at tt and ss_cold with pdbm = -20, kw_core extracted, the other cells' schematics):
+
+| Run | open_mv | leak_mv | blank_db | release_uv |
+|---|---|---|---|---|
+| blank, tt, -20 dBm | -45.72 | 0.00020 | 107.4 | 2.78 |
+| blank, ss_cold, -20 dBm | -68.95 | 0.00030 | 107.1 | 3.79 |
+
+The leak at -20 dBm is 0.3 uV against the 0.05 mV of blank_leak, and the step left 0.5 us after the release is 3.8 uV against 10 uV. The kick while the preamp comes back on is 131 mV at tt and 158 mV at ss_cold at A - B, and it has settled within 0.5 us of the release. The open output at -20 dBm is smaller than at -50 dBm scaled because the preamp and the detector compress.
