@@ -52,6 +52,14 @@ build/layout/kw_core.gds: layout/kw_core.tcl layout/kw_core_gds.py
 	@grep "^kw_core drawn\|^row B\|^series" build/layout/magic.log
 	$(PYTHON_EXE) layout/kw_core_gds.py $@ | tee build/layout/measure.log
 
+# the op bench probes kw_core's devices, which the extraction renames
+netlists: build/op_extracted.sp
+build/extracted/kw_core.spice: build/layout/kw_core.gds
+	signoff extract signoff/kaowake.toml kw_core
+
+build/op_extracted.sp: benches/op.sp benches/gen/op_extracted.py build/kw_core.spice build/extracted/kw_core.spice
+	python3 benches/gen/op_extracted.py build/kw_core.spice build/extracted/kw_core.spice benches/op.sp $@
+
 layout-png: doc/kw_core_layout.png
 
 doc/kw_core_layout.png: build/layout/kw_core.gds layout/kw_core_png.py

@@ -26,7 +26,7 @@ foreach dev xenv.xlna.xmcs xenv.xlna.xmcas xenv.xlna.xmref xenv.xlna.xmcb1 xenv.
     let edge_mv = margin
   end
 end
-foreach dev xenv.xcore.xa1.xmt xenv.xcore.xa1.xm1 xenv.xcore.xa1.xm2 xenv.xcore.xa1.xm7 xenv.xcore.xa2.xmt xenv.xcore.xa2.xm1 xenv.xcore.xa2.xm2 xenv.xcore.xa2.xm7 xenv.xcore.xbias.xmpb0 xenv.xcore.xbias.xmp0 xenv.xcore.xbias.xmpr xenv.xcore.xbias.xmx0 xenv.xcore.xbias.xmxr xenv.xcore.xbias.xmpl xenv.xcore.xbias.xmpn xenv.xcore.xbias.xmpt xenv.xcore.xdet.xmpa xenv.xcore.xdet.xmpb xenv.xbb.xmb xenv.xbb.xmt xenv.xbb.xm1 xenv.xbb.xm2 xenv.xbb.xmi xenv.xbb.xmio
+foreach dev xenv.xcore.xa1.xmt xenv.xcore.xa1.xm1 xenv.xcore.xa1.xm2 xenv.xcore.xa1.xm7 xenv.xcore.xa2.xmt xenv.xcore.xa2.xm1 xenv.xcore.xa2.xm2 xenv.xcore.xa2.xm7 xenv.xcore.xbias.xmpb0 xenv.xcore.xbias.xmp0 xenv.xcore.xbias.xmpr xenv.xcore.xbias.xmx0 xenv.xcore.xbias.xmxr xenv.xcore.xbias.xmpl xenv.xcore.xbias.xmpn xenv.xcore.xbias.xmpt xenv.xcore.xdet.xmpa xenv.xcore.xdet.xmpb xenv.xbb.xmb xenv.xbb.xmt xenv.xbb.xm1 xenv.xbb.xm2 xenv.xbb.xmi
   let margin = 1000*(@n.{$dev}.nsg13_lv_pmos[vds] - @n.{$dev}.nsg13_lv_pmos[vdss])
   echo "$dev $&margin"
   if margin < edge_mv
@@ -39,6 +39,16 @@ foreach dev xenv.xcore.xdet.xmr xenv.xcore.xdet.xmla xenv.xcore.xdet.xmlb
   if margin < edge_mv
     let edge_mv = margin
   end
+end
+
+* the baseband's leak and output-level bias, outside the row (printed to the log only)
+foreach dev xenv.xbb.xmkd xenv.xbb.xmk1 xenv.xbb.xmk2
+  let margin = 1000*(@n.{$dev}.nsg13_lv_nmos[vds] - @n.{$dev}.nsg13_lv_nmos[vdss])
+  echo "bb $dev $&margin"
+end
+foreach dev xenv.xbb.xmbk xenv.xbb.xmir xenv.xbb.xmil
+  let margin = 1000*(@n.{$dev}.nsg13_lv_pmos[vds] - @n.{$dev}.nsg13_lv_pmos[vdss])
+  echo "bb $dev $&margin"
 end
 
 * MLA and MLB against V

@@ -37,8 +37,18 @@ def figures(columns, vdd):
     # The zeroing stores what the baseband gives when ZERO falls, so A - B must have
     # settled before it, and the comparator inputs must not move after it for longer than
     # the release's own step (switch charge and the preamp's unblanking).
+    # A - B's settling before the release is read against the level the zeroing stores,
+    # its value just before ZERO falls; the release's own kick comes after and is judged
+    # by release_us at the comparator inputs.
     results["zero_us"] = zero_us
-    results["zero_lead_us"] = zero_us - results["settle_det_us"]
+    before = instants[instants < EN_RISE + 1e-6 * zero_us]
+    if before.size < 2:
+        raise measure.MeasureError("no clock edge before ZERO falls")
+    stored = measure.sample(time, columns["det"], before)
+    outside = np.flatnonzero(np.abs(stored - stored[-1]) > BANDS["det"])
+    det_settled = before[0] if outside.size == 0 else before[min(outside[-1] + 1, before.size - 1)]
+    results["settle_det_stored_us"] = 1e6 * (det_settled - EN_RISE)
+    results["zero_lead_us"] = zero_us - results["settle_det_stored_us"]
     results["release_us"] = max(0.0, results["settle_cmp_us"] - zero_us)
     results["settle_us"] = max(zero_us, *(results[f"settle_{name}_us"] for name in BANDS))
     return results

@@ -173,18 +173,36 @@ def startup_figures(capsys, path):
 
 def test_startup_known_answer(tmp_path, capsys):
     # det settles last: 0.05*exp(-t/1us) < 0.1 mV after 6.2 us, read on the next edge;
-    # ZERO falls at 7 us, so it leads by about 0.7 us and the chain is ready at 7 us
+    # it is within 0.1 mV of its 0.046 mV at ZERO's fall (7 us) after 5.84 us, so it
+    # leads by about 1.1 us, and the chain is ready at 7 us
     figures = startup_figures(capsys, startup_file(tmp_path / "a.dat", 7e-6))
     assert 6.2 < figures["settle_det_us"] < 6.2 + 0.126
+    assert 5.84 < figures["settle_det_stored_us"] < 5.84 + 0.126
     assert figures["zero_us"] == pytest.approx(7.0, abs=0.01)
-    assert 0.67 < figures["zero_lead_us"] < 0.81
+    assert 1.03 < figures["zero_lead_us"] < 1.17
     assert figures["release_us"] == 0
     assert figures["settle_us"] == pytest.approx(7.0, abs=0.01)
 
-    # ZERO before det has settled: the chain is ready only when det is
+    # ZERO before det has settled: det is still moving by more than 0.1 mV an edge when
+    # ZERO falls, so it leads by at most one clock, and the chain is ready only when det is
     figures = startup_figures(capsys, startup_file(tmp_path / "b.dat", 4e-6))
-    assert figures["zero_lead_us"] < -2
+    assert figures["zero_lead_us"] < 0.13
     assert 6.2 < figures["settle_us"] < 6.2 + 0.126
+
+
+def test_startup_release_kick_of_det_does_not_count_as_its_settling(tmp_path, capsys):
+    # det settled by 5.84 us against its level at ZERO's fall, then kicked by 4 mV when ZERO falls at 7 us (the preamp's
+    # unblanking): its lead is read before the kick, and the kick shows in settle_det_us
+    path = startup_file(tmp_path / "k.dat", 7e-6)
+    data = np.loadtxt(path, skiprows=1)
+    after = np.clip(data[:, 0] - 0.5e-6 - 7e-6, 0, None)
+    data[:, 2] += np.where(after > 0, 4e-3 * np.exp(-after / 0.1e-6), 0.0)
+    rows = "\n".join(" ".join(f"{v:.9e}" for v in row) for row in data)
+    write(tmp_path / "k2.dat", " time vg det cmp zero\n" + rows + "\n")
+    figures = startup_figures(capsys, str(tmp_path / "k2.dat"))
+    assert 5.84 < figures["settle_det_stored_us"] < 5.84 + 0.126
+    assert 1.03 < figures["zero_lead_us"] < 1.17
+    assert figures["settle_det_us"] > 7.0
 
 
 def test_startup_comparator_moving_after_zero_shows_release_time(tmp_path, capsys):

@@ -19,3 +19,19 @@ The margin is small at both ends: 3% above 4 MHz at ss_cold and 3.5% under 5 MHz
 ff MOS with bcs passives, 85 C and 1.08 V. That crossing is kept as row
 bb_pole_high_crossing. The cancellation depends on the preamp, so a change of the
 preamp's pair or load needs CF retuned against both rows.
+
+## The slow, cold, high-supply crossing
+
+`make crossings` ran bbtrip at ss MOS, wcs passives, -20 C and 1.32 V and gave a pole of
+3.69 MHz, 8% under bb_pole_low (4.11 MHz at ss_cold with 1.08 V; run
+`signoff sim signoff/kaowake.toml bbtrip --corner ss_cold --at vdd=1.32`, gain 9.38
+against 9.22 at 1.08 V). The higher supply raises the gain of kw_cmp's preamp and with it
+the Miller part of its input capacitance, which the baseband sees through C_c. Over the
+crossings the pole now spans 3.69 to 4.81 MHz, 1.30:1, more than the 1.25:1 of the
+window, so no CF puts all of them inside it.
+
+The case is kept as project row bb_pole_low_crossing (ss_cold at 1.32 V) and stands on
+signoff/pending with 3.69 MHz. No attempt on it has been made yet. The ways open are
+those above: a pole that does not follow the supply, by a preamp input capacitance that
+does not grow with its gain (a cascoded or source-follower input in kw_cmp), or a time
+constant that does not follow the absolute rppd and MIM values.

@@ -62,3 +62,21 @@ Each was run with `signoff sim signoff/kaowake.toml det --corner ff_cold --at te
 | 3: half the pair's degeneration (RSA, RSB 150 ohm) | 0.67 | 5%, and the pair's offset moves the loads' currents more |
 
 The crossing stays short with 0.65 mV. Closing it needs the loads' Vx to stop following the rppd and the mobility, for example a loop that sets V itself in proportion to the unit's overdrive, which is outside the present architecture.
+
+## On the extracted core
+
+With kw_core simulated as extracted (capacitance only, the other cells as schematics),
+the det bench at -58 dBm gave (runs `signoff sim signoff/kaowake.toml det --corner C`
+with kw_core as drawn at commit 47ccca9):
+
+| Corner | det_mv extracted | rf_mv extracted | det_mv schematic | rf_mv schematic |
+|---|---|---|---|---|
+| ss_hot | 0.986 | 16.68 | 1.08 | 17.14 |
+| ss_cold | 7.66 | 18.60 | 9.17 | 19.15 |
+
+Cause: the drawn RF net and the coupling capacitors' bottom plates add wiring
+capacitance at the pair's and the loads' gates. RF at the gates falls by 2.7% at
+ss_hot; the detector squares it, and the load gates lose a little more through their
+own coupling divider, so the output falls by 9%. det_out misses at ss_hot by 1.4% and
+stays on signoff/pending with 0.986 mV. The three attempts above (loads' W/L, V,
+degeneration) were made on the schematic; none has been repeated on the extracted core.
