@@ -24,7 +24,9 @@ rclk clksrc clk 50
 * the host's word: slot counts bits from lag, pos is the bit's place in the word (0 = MSB)
 bslot slot 0 v = floor((time - {lag})/{tb} + 64)
 bpos pos 0 v = v(slot) - 16*floor(v(slot)/16)
-benv env 0 v = floor({word}/pow(2, 15 - v(pos))) - 2*floor({word}/pow(2, 16 - v(pos)))
+* word + 0.5 keeps each quotient half a step of its last bit away from an integer, since
+* pow() is not exact and floor() of a quotient a hair under an integer takes one off
+benv env 0 v = floor(({word} + 0.5)/pow(2, 15 - v(pos))) - 2*floor(({word} + 0.5)/pow(2, 16 - v(pos)))
 
 * antenna: 400 MHz carrier from 50 ohm
 * available power pdbm from 50 ohm: EMF amplitude 2*sqrt(2*50*P)

@@ -26,6 +26,8 @@ def falling_crossings(time, values, level):
 def figures(columns, vdd):
     time = columns["time"]
     envelope = columns["env"]
+    if np.any((envelope < -0.01) | (envelope > 1.01)):
+        raise measure.MeasureError("the envelope leaves 0 and 1, so the deck's word is not the sent one")
 
     falls = falling_crossings(time, columns["zero"], vdd / 2)
     falls = falls[falls > EN_RISE]

@@ -2,6 +2,8 @@ import pathlib
 import subprocess
 import sys
 
+import pytest
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 GEN = ROOT / "benches" / "gen" / "op_extracted.py"
 CASE = ROOT / "tests" / "cases" / "op_extracted"
@@ -32,18 +34,17 @@ def test_each_probe_maps_to_its_extracted_device(tmp_path):
     assert "xenv.xcore.xa" not in text.split("do not edit", 1)[1].split(".control")[1]
 
 
-def test_a_device_missing_from_the_extraction_stops_it(tmp_path):
-    text = (CASE / "extracted.spice").read_text().replace(
-        "X6 VDD OUT OUT VDD sg13_lv_pmos w=2u l=0.5u\n", "")
-    result, out = run(tmp_path, text)
+@pytest.mark.parametrize("old, new, message", [
+    # a device missing from the extraction
+    ("X6 VDD OUT OUT VDD sg13_lv_pmos w=2u l=0.5u\n", "", "xa2.xm2 maps to 0"),
+    # a device of another length does not match
+    ("X2 mid mid VDD VDD sg13_lv_pmos w=2u l=0.5u", "X2 mid mid VDD VDD sg13_lv_pmos w=2u l=1u",
+     "xa1.xm2 maps to 0"),
+])
+def test_an_unmatched_device_stops_it(tmp_path, old, new, message):
+    text = (CASE / "extracted.spice").read_text()
+    assert old in text
+    result, out = run(tmp_path, text.replace(old, new))
     assert result.returncode != 0
-    assert "xa2.xm2 maps to 0" in result.stderr
+    assert message in result.stderr
     assert not out.exists()
-
-
-def test_a_device_of_another_length_does_not_match(tmp_path):
-    text = (CASE / "extracted.spice").read_text().replace(
-        "X2 mid mid VDD VDD sg13_lv_pmos w=2u l=0.5u", "X2 mid mid VDD VDD sg13_lv_pmos w=2u l=1u")
-    result, _ = run(tmp_path, text)
-    assert result.returncode != 0
-    assert "xa1.xm2 maps to 0" in result.stderr

@@ -1,3 +1,6 @@
+import pathlib
+import re
+import subprocess
 import numpy as np
 import pytest
 
@@ -59,3 +62,32 @@ def test_wake_fails_without_zero_or_word():
 
 def test_wake_main_fails_on_missing_file(tmp_path):
     assert wake.main(["--data", str(tmp_path / "absent.dat"), "--vdd", "1.2"]) != 0
+
+
+def test_an_envelope_outside_zero_and_one_is_refused():
+    columns = wake_columns(4.3e-6, 6.2)
+    columns["env"] = np.where(columns["pos"] == 15, -1.0, columns["env"])
+    with pytest.raises(measure.MeasureError):
+        wake.figures(columns, 1.2)
+
+
+DECK = pathlib.Path(__file__).resolve().parents[1] / "benches" / "wake.sp"
+
+
+@pytest.mark.parametrize("lag", ["4.09u", "4.34u", "4.58u"])
+def test_deck_sends_the_word_bit_for_bit(tmp_path, lag):
+    # the deck's own envelope sources, run by ngspice over two copies of the word
+    lines = [line for line in DECK.read_text().splitlines()
+             if line.split()[:1] in (["bslot"], ["bpos"], ["benv"])]
+    assert len(lines) == 3
+    start = float(lag[:-1]) * 1e-6
+    middles = start + (np.arange(32) + 0.5) * wake.BIT_PERIOD
+    measures = "\n".join(f"meas tran e{k} find v(env) at={t:.6e}" for k, t in enumerate(middles))
+    (tmp_path / "env.sp").write_text(
+        f"* wake deck envelope\n.param word={WORD} lag={lag} tb=0.5u\n" + "\n".join(lines)
+        + f"\n.control\ntran 10n {middles[-1] + 0.3e-6:.6e}\n{measures}\n.endc\n.end\n")
+    out = subprocess.run(["ngspice", "-b", "env.sp"], cwd=tmp_path, capture_output=True, text=True).stdout
+    found = dict(re.findall(r"^e(\d+)\s*=\s*(\S+)", out, re.MULTILINE))
+    assert len(found) == 32, out[-500:]
+    sent = [float(found[str(k)]) for k in range(32)]
+    assert sent == [float((WORD >> (15 - k % 16)) & 1) for k in range(32)]

@@ -12,67 +12,64 @@ the same VG, are the loads of a multiplier that squares the RF, and further copi
 the shunt arm of a test attenuator. Their DC resistance follows the ratio of two rppd
 resistors and the bench's V and VREF, not the raw MOS parameters, and nothing is trimmed.
 
+The decision is AC-coupled. The baseband amplifies the detector output A - B by about 9,
+coupling capacitors C_c carry it to the comparator, and the threshold is the DC
+difference of the two references that the comparator inputs leak to (8*ITH through
+rppd). At EN rising, switches tie the comparator inputs to the references until ZERO,
+EN delayed by an rppd-MIM time constant inside the IP, falls 4.5 to 7.5 us later. While
+ZERO is high the preamp is blanked, so the zeroing stores the quiet level whatever is
+on the air. Every DC offset ahead of the comparator is stored on C_c and leaves the
+decision; nothing is measured or trimmed.
+
 ```
- ANT --[C_m]--+-- RFIN -->[kw_lna]--RF-->[kw_core: detector]--A,B-->[kw_bb]--->[kw_cmp]--> DOUT
-  |        [L, Q=15]        cascode       pMOS pair, triode       gain 3.5,     StrongARM
-  |         board           preamp        loads MLA, MLB          4-6 MHz pole  + SR latch
- ATT <--[kw_att]<-- TESTIN                     ^ VG                  ^ ITH         ^ CLK 8 MHz
-        R2 + tuned shunt         [kw_core: A1 + R1 -> I, A2 + MR -> VG]  <- V, VREF
+ ANT --[C_m]--+-- RFIN -->[kw_lna]--RF-->[kw_core: detector]--A,B-->[kw_bb]--[C_c]--+-->[kw_cmp]--> DOUT
+  |        [L, Q=15]       cascode        pMOS pair, triode          gain ~9,       |    StrongARM
+  |         board          preamp,        loads MLA, MLB             4-5 MHz pole   |    + SR latch
+  |                        blanked by ZERO       ^ VG                 refs 8*ITH*Rth, leaks,    ^ CLK 8 MHz
+ ATT <--[kw_att]<-- TESTIN          [kw_core: A1 + R1 -> I,      zeroing switches, ZERO = EN delayed
+        R2 + tuned shunt             A2 + MR -> VG]  <- V, VREF   --> ZERO (to the self-test logic)
 ```
 
 ## Results
 
-The table is signoff's spec table from the run `signoff run signoff/kaowake.toml` of
-2026-12-25 (8 minutes on 8 cores), copied here unchanged. Every measured figure comes
-from the schematic netlists of the five cells: no layout is drawn or extracted yet, and
-the Python model and the self-test logic are not built, so their rows are not measured.
-Every row not met stands on signoff/pending with its reason; the verdict is SIGNOFF OPEN.
+Every figure below comes from the netlists with kw_core as drawn and extracted
+(capacitance only) and the other four cells as schematics; the Python model and the
+self-test logic are not built yet, so their rows are not measured. Each line names its
+run, all on 2026-12-25. Every row not met stands on signoff/pending with its reason, and
+the verdict of `signoff run signoff/kaowake.toml` is SIGNOFF OPEN. The drawn core alone
+(`signoff run signoff/kw_core.toml`: DRC, LVS, extraction and the load error on the
+extracted netlist) gives SIGNOFF PASS, 73,058 um2.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| 16-bit word at -50 dBm from 50 ohm sliced with no bit error, typical corner alone | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| 16-bit word at -50 dBm from 50 ohm sliced with no bit error, every corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| 16-bit word at -50 dBm sliced with no bit error, with mismatch | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
-| supply power while enabled, 1.2 V | at most 2.4 | 2.0004 | mW | tt | 2.0004 | 2.0004 | met on the schematic |
-| time from EN rising until the chain is settled and ready | at most 10 | 4.124 | us | ss_cold | 2.624 | 4.124 | met on the schematic |
-| each tuned load against V*R1/Vref, on the extracted core | at most 6 | 0.38633 | % | ff_cold | 0.049673 | 0.38633 | met on the schematic |
-| each tuned load against V*R1/Vref, with mismatch | at most 6 | 4.8167 | % | tt sample 13 | 0.30937 | 4.8167 | met on the schematic |
-| test attenuator, 400 MHz, shunt arm tuned | at least 38.5, at most 41.5 | 40.677 | dB | ss_cold | 39.854 | 40.677 | met on the schematic |
-| replica loop phase margin | at least 55 | 70.339 | deg | ss_cold | 70.339 | 74.496 | met on the schematic |
-| V-to-I loop phase margin | at least 55 | 62.976 | deg | ff_cold | 62.976 | 66.13 | met on the schematic |
-| preamp with its match, 400 MHz, .noise on the schematic | at most 6 | 4.1906 | dB | ss_hot | 4.1906 | 4.1906 | met on the schematic |
-| model: missed wakes per 16-bit word at -58 dBm, 2 Mb/s | at most 0.001 |  |  |  |  |  | not measured |
-| model: false wakes per 16-bit word with no signal | at most 2.2e-09 |  |  |  |  |  | not measured |
-| model against transistors: detector output amplitude | at most 1 |  | dB |  |  |  | not measured |
-| model: missed wakes per word at -64 dBm | at most 0.001 |  |  |  |  |  | not measured (stretch) |
-| self-test logic: failures in its self-checking testbench | at most 0 |  |  |  |  |  | not measured |
-| self-test logic: unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| self-test logic: worst setup slack, slow and fast with 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| self-test logic: worst hold slack, slow and fast with 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| self-test logic: router violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
-| every biased device of the preamp and core 100 mV or more from the edge of its region | at least 100 | 101.84 | mV | ss_hot | 101.84 | 129.98 | met on the schematic |
-| MLA and MLB within 5 mV of V | at most 5 | 0.84134 | mV | ss_cold | 0.61488 | 0.84134 | met on the schematic |
-| VG 100 mV or more under A2's highest output | at least 100 | 465.66 | mV | ss_hot | 465.66 | 817.98 | met on the schematic |
-| preamp gain at 400 MHz into the detector input | at least 16 | 13.044 | dB | ss_hot | 13.044 | 14.438 | missed on the schematic |
-| board match voltage gain RFIN/ANT at 400 MHz | at least 20 | 18.277 | dB | ff_cold | 18.277 | 18.546 | missed on the schematic |
-| RF amplitude at the detector input for -58 dBm at the antenna | at least 24 | 17.45 | mV | ss_hot | 17.45 | 20.316 | missed on the schematic |
-| noise at A - B over the baseband's 7 MHz noise bandwidth | at most 150 | 118.72 | uV | ss_cold | 80.723 | 118.72 | met on the schematic |
-| trip point referred to A - B, within 15% of its typical 4.0 mV (rppd spread only) | at least 3.4, at most 4.6 | 3.5476 | mV | ff_cold | 3.5476 | 4.4329 | met on the schematic |
-| baseband pole 4 MHz or more, for intersymbol interference | at least 4 | 4.2195 | MHz | ss_hot | 4.2195 | 6.2429 | met on the schematic |
-| baseband pole 5 MHz or less, for the noise bandwidth | at most 5 | 6.2429 | MHz | ff_cold | 4.2195 | 6.2429 | missed on the schematic |
-| comparator decisions at 1 mV and 50 mV of overdrive | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Figure | Result | Run (`signoff sim signoff/kaowake.toml ...`) |
+|---|---|---|
+| word at -58 dBm, bit errors | 0 at tt, ss_hot, ss_cold and ff_cold; smallest margin at the comparator inputs 3.32 mV (ff_cold) | chain58 at each corner |
+| supply power, enabled | 2.26 mW at tt (limit 2.4) | chain58 --corner tt |
+| start-up, EN to ready | 5.00 to 7.87 us (limit 10) | startup at each corner |
+| ZERO after EN | 4.58 to 7.34 us, 3.96 us or more after A - B has settled | startup at each corner |
+| comparator inputs settled after ZERO falls | 0.29 to 0.42 us, 0.53 us at ss_cold (row 0.5 us, missed) | startup at each corner |
+| wake: first whole word after 10 us, ZERO falling inside a one | on a deck whose envelope was wrong in its last two bits (doc/notes/kw_rx-wake-envelope.md), read against the bits on the air: no error at the four corners and after an EN restart, smallest margin 4.31 mV (ss_hot); the fixed deck is first run by the sign-off run | wake --at lag=... at each corner |
+| chain offset after zeroing, 3 sigma at A - B, 20 samples | sigma 0.037 mV at tt, 0.044 mV at ss_hot; 3 sigma about the mean -0.140 to 0.124 mV at ss_hot (row 0.15 mV) | offset --corner tt,ss_hot |
+| baseband gain, pole, trip point at A - B | 8.35 to 9.22, 4.11 to 4.23 MHz, 0.397 to 0.466 mV | bbtrip at each corner |
+| leak time constant of the coupling | 433 to 789 us (row 400 us) | bbtrip at each corner |
+| every biased device from the edge of its region | 102.3 mV at ss_hot (row 100 mV) | op at each corner |
+| noise at the comparator inputs, referred to A - B | 94 to 135 uV (row 40 uV, missed) | cmpnoise at each corner |
+| detector output at -58 dBm | 0.986 mV at ss_hot (row 1.0 mV, missed), 7.66 mV at ss_cold | det --corner ss_hot, ss_cold |
 
-One chain run at tt (`make chain`, the word at -50 dBm 10.1 us of simulated time)
-takes 3 minutes 47 seconds of wall time on one core of this machine; with its 8 mismatch samples
-(`signoff sim signoff/kaowake.toml chain --corner tt`) it takes 7.6 minutes on 8 cores.
+The crossings of the specification's ranges are in doc/crossings.md (`make crossings`),
+with what they found in doc/notes/kw_rx-crossings.md; the 1010 and 1100 patterns with the
+clock phase stepped are in doc/patterns.md (`make patterns`). One chain run (10.1 us of
+simulated time) takes about 26 minutes on one core with the extracted core while seven
+other runs share the machine (chain58 at each corner, four at once).
+
+![kw_core as drawn](doc/kw_core_layout.png)
 
 ## Blocks
 
 | Cell | Contents | Source |
 |---|---|---|
-| kw_lna | cascode common-source preamp, rppd load, about 1 mA | xschem/kw_lna.sch |
-| kw_core | detector (kw_det), V-to-I and mirror bank (kw_bias), A1 and A2 (kw_opamp) | xschem/kw_det.sch, kw_bias.sch, kw_opamp.sch, spice/kw_core.spice |
-| kw_bb | degenerated pMOS baseband amplifier with the ITH threshold and the filter pole | xschem/kw_bb.sch (generated by xschem/gen/kw_bb.py) |
+| kw_lna | cascode common-source preamp, rppd load, about 1 mA; blanked by turning its cascode off while ZERO is high | xschem/kw_lna.sch |
+| kw_core | detector (kw_det), V-to-I and mirror bank (kw_bias), A1 and A2 (kw_opamp); drawn in Magic (layout/kw_core.tcl) | xschem/kw_det.sch, kw_bias.sch, kw_opamp.sch, spice/kw_core.spice |
+| kw_bb | degenerated pMOS baseband amplifier, gain about 9 and a 4 to 5 MHz pole; output coupling C_c, leaks, the references whose difference is the threshold, zeroing switches and the ZERO delay | xschem/kw_bb.sch (generated by xschem/gen/kw_bb.py) |
 | kw_cmp | StrongARM comparator and SR latch, DOUT held for each clock cycle | xschem/kw_cmp.sch (generated by xschem/gen/kw_cmp.py) |
 | kw_att | test attenuator: switch, R2 and 300 tuned units | xschem/kw_att.sch |
 | kw_rx | the receiver, every block wired (hand-written) | spice/kw_rx.spice |
@@ -89,21 +86,33 @@ spice/kw_board.spice and is used only by the benches.
 | DOUT | out | sliced bit, updated on each rising CLK |
 | CLK | in | 8 MHz decision clock |
 | EN | in | enable, active high; low opens every bias path |
-| V, VREF | in | references, about 125 mV and 200 mV, from 1 kohm |
-| ITH | in | threshold current drawn out of the pin, 4.6 uA for about 4.0 mV at A - B |
+| V, VREF | in | references, 150 mV and 200 mV, from 1 kohm |
+| ITH | in | threshold current drawn out of the pin, 2 uA for about 0.43 mV at A - B (tt) |
+| ZERO | out | high while EN is low and for 4.5 to 7.5 us after EN rises; the self-test tone must stay off while it is high |
 | ATT_ON, TEST | in | self-test gate and shunt enable |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
 ## Use
 
-The project needs the `signoff` command, ngspice, xschem and the IHP SG13G2 kit under
-PDK_ROOT. signoff's verdict is its last line; only SIGNOFF PASS is signed off. While
-figures stand on signoff/pending the verdict is SIGNOFF OPEN.
+The project needs the `signoff` command, ngspice, xschem, Magic, KLayout with its Python
+module and the IHP SG13G2 kit under PDK_ROOT. signoff's verdict is its last line; only
+SIGNOFF PASS is signed off. While figures stand on signoff/pending the verdict is
+SIGNOFF OPEN.
+
+Build the netlists, draw kw_core and extract it:
+
+    make netlists
 
 Run the chain once at the typical corner:
 
     make chain
 
-Run the tests (unit tests, then `signoff run signoff/kaowake.toml`, the whole sign-off):
+Run the tests (unit tests, then `signoff run signoff/kw_core.toml`, the drawn core's DRC,
+LVS and load error, then `signoff run signoff/kaowake.toml`, the whole receiver with
+kw_core as extracted):
 
     make test
+
+Outside CI, `make crossings` runs each block's shortest bench at the crossings of the
+specification's ranges into doc/crossings.md, and `make patterns` runs the chain with
+the 1010 and 1100 patterns and four clock phases into doc/patterns.md.

@@ -27,7 +27,7 @@ threshold over the gain, over 20 mismatch samples (schematic). The steps are bel
 | Preamp 192/1 um | 1.3 pF on the coupled nodes, baseband pole 2.9 MHz at tt (bbtrip) |
 | Preamp 96/1 um, StrongARM pair 96 um2 and latch 8 um2 | cmp at ss_cold: two errors, the 1 mV decision after a 50 mV one, because the preamp output settled too slowly into the larger StrongARM |
 | Preamp 96/1.5 um (144 um2), StrongARM pair 48 um2 and latch 8 um2, CF 11.4 um | offset at ss_hot: 3 sigma from -0.154 to 0.135 mV (sigma 0.048 mV) |
-| Preamp 128/1.5 um (192 um2), same StrongARM, CF 7 um | the design now |
+| Preamp 128/1.5 um (192 um2), same StrongARM, CF 7 um | the design now: offset sigma 0.037 mV at tt and 0.044 mV at ss_hot, 3 sigma about the mean from -0.140 to 0.124 mV at ss_hot (20 samples each, `signoff sim signoff/kaowake.toml offset --corner tt,ss_hot`, 2026-12-25) |
 
 The preamp pair's Vth mismatch (0.22 mV sigma at 192 um2) is the largest term. The
 StrongARM's (about 0.6 mV with the larger latch) is divided by the preamp's gain of 4
