@@ -59,7 +59,7 @@ a row marked pending is still on ``signoff/pending`` with its figure.
      - The preamp output is AC-coupled, so I*RL reaches 0.55 V; budgets are stated at
        ss_hot.
      - ``nf`` bench prints ``gain_db`` into the real detector input: ``lna_gain`` row
-       (pending, 13.3 dB at ss_hot).
+       (pending, 12.65 dB at ss_hot with the extracted core).
    * - 7
      - Comparing each load with V/I measured in the reference branch hides A1's offset and
        the mirror error.
@@ -77,9 +77,12 @@ a row marked pending is still on ``signoff/pending`` with its figure.
      - The bias resistor on MLA's coupled gate puts kT/C noise onto the load.
      - medium
      - The review's fix (a noise corner below the band) made it worse: the band from
-       1 kHz holds the whole corner. All four gate bias resistors are 10 kohm instead,
-       so their corners lie above the 7 MHz band and the band sees only 4kTR.
-     - ``noise`` bench at every corner: ``det_noise`` row.
+       1 kHz holds the whole corner. The gate bias resistors are small instead (RPA and
+       RPB 10 kohm, RGA and RGB 5 kohm), so their corners lie above the 7 MHz band and the
+       band sees only 4kTR. That still leaves them the largest sources at the comparator
+       inputs (doc/notes/kw_rx-comparator-noise.md).
+     - ``noise`` bench at every corner: ``det_noise`` row; ``cmpnoise`` bench:
+       ``cmp_noise`` and ``cmp_noise_frozen`` (pending, 135 and 137 uV at ss_cold).
    * - 10
      - One maximum step for the whole transient makes a chain run with 10 us of start-up
        overrun CI.
