@@ -9,7 +9,8 @@ mkdir -p build
 # the commit the sweep runs on, for the table
 commit=$(git rev-parse --short HEAD)
 [ -z "$(git status --porcelain --untracked-files=no)" ] || commit="$commit with uncommitted changes"
-echo "$commit" >build/patterns.log.source
+mkdir -p "$out"
+echo "$commit" >"$out/SOURCE"
 signoff sim signoff/kaowake.toml chain --corner ss_cold,ff_cold --samples 0 -j "${JOBS:-4}" \
   --at word=43690,52428 --at clkdelay=1n,32n,63n,94n --out "$out" >build/patterns.log 2>&1
-python3 sweeps/table.py patterns build/patterns.log doc/patterns.md
+python3 sweeps/table.py patterns "$out" doc/patterns.md
