@@ -53,6 +53,7 @@ extracted netlist) gives SIGNOFF PASS, 73,058 um2.
 | leak time constant of the coupling | 433 to 789 us (row 400 us) | bbtrip at each corner |
 | every biased device from the edge of its region | 102.3 mV at ss_hot (row 100 mV) | op at each corner |
 | noise at the comparator inputs, referred to A - B | 94 to 135 uV (row 40 uV, missed) | cmpnoise at each corner |
+| word at -20 dBm, bit errors | 8 at tt and 8 at ss_cold, every one read as a zero (row 0, missed; doc/notes/kw_det-strong-signal.md); 0 at the two hot crossings | `.ci/run` on commit d094108; make crossings |
 | detector output at -58 dBm | 0.986 mV at ss_hot (row 1.0 mV, missed), 7.66 mV at ss_cold | det --corner ss_hot, ss_cold |
 
 The crossings of the specification's ranges are in doc/crossings.md (`make crossings`),

@@ -41,4 +41,4 @@ With both points the blank bench at -20 dBm gives (runs `blank` at tt and ss_col
 | blank, tt, -20 dBm | -45.72 | 0.00020 | 107.4 | 2.78 |
 | blank, ss_cold, -20 dBm | -68.95 | 0.00030 | 107.1 | 3.79 |
 
-The leak at -20 dBm is 0.3 uV against the 0.05 mV of blank_leak, and the step left 0.5 us after the release is 3.8 uV against 10 uV. The kick while the preamp comes back on is 131 mV at tt and 158 mV at ss_cold at A - B, and it has settled within 0.5 us of the release. The open output at -20 dBm is smaller than at -50 dBm scaled because the preamp and the detector compress.
+The leak at -20 dBm is 0.3 uV against the 0.05 mV of blank_leak, and the step left 0.5 us after the release is 3.8 uV against 10 uV. The kick while the preamp comes back on is 131 mV at tt and 158 mV at ss_cold at A - B, and it has settled within 0.5 us of the release. The open output at -20 dBm is negative: the detector's output inverts at that level at tt and ss_cold, which was first read here as compression (kw_det-strong-signal.md).
