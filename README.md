@@ -35,8 +35,14 @@ decision; nothing is measured or trimmed.
 Every figure below comes from the netlists with kw_core as drawn and extracted
 (capacitance only) and the other four cells as schematics; the Python model and the
 self-test logic are not built yet, so their rows are not measured. Each line names its
-run, all on 2026-12-25. Every row not met stands on signoff/pending with its reason, and
-the verdict of `signoff run signoff/kaowake.toml` is SIGNOFF OPEN. The drawn core alone
+run, all on 2026-12-25. Every row not met stands on signoff/pending with its reason.
+The last whole sign-off run, `.ci/run` on a clean clone of commit d094108 (about 2 hours
+10 minutes on 8 cores), ended SIGNOFF FAIL for two causes mended after it: chain_strong's
+miss was not yet on signoff/pending (doc/notes/kw_det-strong-signal.md), and the planted
+fault mla_unit_dropped changed the schematic but not the drawn core
+(doc/notes/kw_core-fault-mla-layout.md). Every other row of that run was met or pending.
+The mended commit has not had a whole run; with the rows unchanged its verdict is
+expected to be SIGNOFF OPEN. The drawn core alone
 (`signoff run signoff/kw_core.toml`: DRC, LVS, extraction and the load error on the
 extracted netlist) gives SIGNOFF PASS, 73,058 um2.
 
