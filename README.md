@@ -53,7 +53,7 @@ extracted netlist) gives SIGNOFF PASS, 73,058 um2.
 | start-up, EN to ready | 5.00 to 7.87 us (limit 10) | startup at each corner |
 | ZERO after EN | 4.58 to 7.34 us, 3.96 us or more after A - B has settled | startup at each corner |
 | comparator inputs settled after ZERO falls | 0.29 to 0.42 us, 0.53 us at ss_cold (row 0.5 us, missed) | startup at each corner |
-| wake: first whole word after 10 us, ZERO falling inside a one | on a deck whose envelope was wrong in its last two bits (doc/notes/kw_rx-wake-envelope.md), read against the bits on the air: no error at the four corners and after an EN restart, smallest margin 4.31 mV (ss_hot); the fixed deck is first run by the sign-off run | wake --at lag=... at each corner |
+| wake: first whole word after 10 us, ZERO falling inside a one | no bit error at the four corners and after an EN restart at tt, ZERO inside a one at each, smallest margin 4.31 mV (ss_hot), on the deck mended in doc/notes/kw_rx-wake-envelope.md | `.ci/run` on commit d094108 |
 | chain offset after zeroing, 3 sigma at A - B, 20 samples | sigma 0.037 mV at tt, 0.044 mV at ss_hot; 3 sigma about the mean -0.140 to 0.124 mV at ss_hot (row 0.15 mV) | offset --corner tt,ss_hot |
 | baseband gain, pole, trip point at A - B | 8.35 to 9.22, 4.11 to 4.23 MHz, 0.397 to 0.466 mV | bbtrip at each corner |
 | leak time constant of the coupling | 433 to 789 us (row 400 us) | bbtrip at each corner |
