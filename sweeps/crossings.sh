@@ -8,10 +8,8 @@ jobs=${JOBS:-4}
 out=build/crossings
 rm -rf "$out"
 mkdir -p "$out"
-# the commit the sweep runs on, for the table
-commit=$(git rev-parse --short HEAD)
-[ -z "$(git status --porcelain --untracked-files=no)" ] || commit="$commit with uncommitted changes"
-echo "$commit" >"$out/SOURCE"
+. sweeps/source.sh
+record_source "$out/SOURCE"
 
 {
   for corner in ss_cold_high ff_hot_low ss_bcs_hot ff_wcs_cold; do

@@ -5,12 +5,9 @@ set -uo pipefail
 cd "$(dirname "$0")/.."
 
 out=build/patterns
-mkdir -p build
-# the commit the sweep runs on, for the table
-commit=$(git rev-parse --short HEAD)
-[ -z "$(git status --porcelain --untracked-files=no)" ] || commit="$commit with uncommitted changes"
-mkdir -p "$out"
-echo "$commit" >"$out/SOURCE"
+# beside the run folder, since signoff sim takes no --out that holds files of others
+. sweeps/source.sh
+record_source "$out.source"
 signoff sim signoff/kaowake.toml chain --corner ss_cold,ff_cold --samples 0 -j "${JOBS:-4}" \
   --at word=43690,52428 --at clkdelay=1n,32n,63n,94n --out "$out" >build/patterns.log 2>&1
 python3 sweeps/table.py patterns "$out" doc/patterns.md
