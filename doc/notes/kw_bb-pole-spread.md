@@ -30,8 +30,40 @@ the Miller part of its input capacitance, which the baseband sees through C_c. O
 crossings the pole now spans 3.69 to 4.81 MHz, 1.30:1, more than the 1.25:1 of the
 window, so no CF puts all of them inside it.
 
-The case is kept as project row bb_pole_low_crossing (ss_cold at 1.32 V) and stands on
-signoff/pending with 3.69 MHz. No attempt on it has been made yet. The ways open are
-those above: a pole that does not follow the supply, by a preamp input capacitance that
-does not grow with its gain (a cascoded or source-follower input in kw_cmp), or a time
-constant that does not follow the absolute rppd and MIM values.
+The case is kept as project row bb_pole_low_crossing (ss_cold at 1.32 V).
+
+## Attempts and the fix
+
+Each attempt ran bbtrip at the four corners (each with its rows' 85 C and 1.32 V runs)
+and at the three crossings of sweeps/crossings.toml, kw_core extracted and the other
+cells as schematics (`signoff sim signoff/kaowake.toml bbtrip --corner C` and `signoff
+sim sweeps/crossings.toml bbtrip --corner X`, 2026-12-25). Lowest and highest pole over
+those runs:
+
+| Attempt | lowest pole | highest pole | ratio |
+|---|---|---|---|
+| the design before (CF 7 um square) | 3.49 MHz (ff_wcs_cold) | 5.09 MHz (ss_bcs_hot) | 1.46 |
+| 1: CF 4.5 um square | 3.67 MHz (ff_wcs_cold) | 5.37 MHz (ss_bcs_hot) | 1.46 |
+| 2: 40 fF from each preamp input to the drain that swings with it (CNP, CNN), CF 7 um | 4.21 MHz (ff_wcs_cold) | 5.56 MHz (ss_bcs_hot) | 1.32 |
+| 2b: the same with 80 fF | 5.34 MHz (ff_wcs_cold) | 6.12 MHz (ss_bcs_hot) | 1.15 |
+| 3: 80 fF and CF 12.4 um square (0.23 pF) | 4.13 MHz (ss_hot at 1.32 V) | 4.97 MHz (ss_bcs_hot) | 1.20 |
+
+Attempt 1 only moves the window: the pole ratio stays 1.46, so the low crossing stays
+under 4 MHz while ss_bcs_hot and bb_pole_high_crossing (5.05 MHz) pass 5 MHz.
+
+Most of kw_cmp's input capacitance was the Miller charge of MG1's and MG2's
+gate-drain capacitance, multiplied by a preamp gain that rises with VDD and at the cold
+corners. A capacitor from each input to the preamp drain that swings in phase with it
+cancels that charge, so the input capacitance hardly moves with the gain (attempts 2
+and 2b). With 80 fF the pole spans 1.15:1 over the corners and crossings, inside the
+window's 1.25:1, and CF then carries the pole down into the window (attempt 3).
+
+Attempt 3 is the design. At the four corners the pole is 4.46 (tt), 4.19 (ss_hot), 4.37
+(ss_cold) and 4.64 MHz (ff_cold); bb_pole_low_crossing gives 4.32 MHz,
+bb_pole_high_crossing 4.83 MHz, and the crossings 4.97 (ss_bcs_hot), 4.19 (ff_wcs_cold)
+and 4.83 MHz (ff_hot_low). Every bbtrip row is met at every corner and crossing (trip
+0.387 to 0.468 mV, gain 7.55 to 9.61, leak 422 us or more). The cmp bench gives no wrong
+decision at tt and ss_cold. The margin at ss_bcs_hot is 0.6%, the thinnest of the set.
+
+doc/crossings.md holds the crossings run made before this fix, and its bbtrip lines show
+the older poles.
