@@ -63,7 +63,9 @@ Attempt 3 is the design. At the four corners the pole is 4.46 (tt), 4.19 (ss_hot
 bb_pole_high_crossing 4.83 MHz, and the crossings 4.97 (ss_bcs_hot), 4.19 (ff_wcs_cold)
 and 4.83 MHz (ff_hot_low). Every bbtrip row is met at every corner and crossing (trip
 0.387 to 0.468 mV, gain 7.55 to 9.61, leak 422 us or more). The cmp bench gives no wrong
-decision at tt and ss_cold. The margin at ss_bcs_hot is 0.6%, the thinnest of the set.
+decision at tt and ss_cold, and chain58 at ss_cold slices the -58 dBm word with no bit
+error and a margin of 3.76 mV (`signoff sim signoff/kaowake.toml chain58 --corner
+ss_cold`, kw_core extracted). The margin at ss_bcs_hot is 0.6%, the thinnest of the set.
 
 doc/crossings.md holds the crossings run made before this fix, and its bbtrip lines show
 the older poles.
