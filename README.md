@@ -56,7 +56,7 @@ extracted netlist) gives SIGNOFF PASS, 73,058 um2.
 | wake: first whole word after 10 us, ZERO falling inside a one | no bit error at the four corners and after an EN restart at tt, ZERO inside a one at each, smallest margin 4.31 mV (ss_hot), on the deck mended in doc/notes/kw_rx-wake-envelope.md | `.ci/run` on commit d094108 |
 | chain offset after zeroing, 3 sigma at A - B, 20 samples | sigma 0.037 mV at tt, 0.044 mV at ss_hot; 3 sigma about the mean -0.140 to 0.124 mV at ss_hot (row 0.15 mV) | offset --corner tt,ss_hot |
 | baseband gain, pole, trip point at A - B | 8.51 to 9.50, 4.19 to 4.64 MHz, 0.387 to 0.460 mV at the four corners; pole 4.19 to 4.97 MHz over the crossings and the rows' 85 C and 1.32 V runs | bbtrip at each corner, and `signoff sim sweeps/crossings.toml bbtrip` at each crossing, after the preamp's input was neutralised (doc/notes/kw_bb-pole-spread.md) |
-| leak time constant of the coupling | 422 to 789 us (row 400 us) | bbtrip at each corner, with the neutralised preamp |
+| leak time constant of the coupling | 422 to 779 us (row 400 us) | bbtrip at each corner, with the neutralised preamp |
 | every biased device from the edge of its region | 102.3 mV at ss_hot (row 100 mV) | op at each corner |
 | noise at the comparator inputs, referred to A - B | 94 to 135 uV (row 40 uV, missed) | cmpnoise at each corner |
 | word at -20 dBm, bit errors | 8 at tt and 8 at ss_cold, every one read as a zero (row 0, missed; doc/notes/kw_det-strong-signal.md); 0 at the two hot crossings | `.ci/run` on commit d094108; make crossings |
