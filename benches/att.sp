@@ -10,7 +10,7 @@ xrefs v vref kw_refs
 * replica loop and preamp, wired as in the receiver
 * The preamp is RFIN's load because the match is tuned against its input, and a
 * lumped stand-in of the wrong size detunes the match and changes the load on ATT.
-xlna rfin rf iblna en 0 vdd 0 kw_lna
+xlna rfin rf iblna en 0 vg vdd 0 kw_lna
 xcore rf outa outb vg vg pg pg v vref iblna ibbb 0 0 0 0 en vdd 0 kw_core
 ith ith 0 {ith_host}
 xbb outa outb bbp bbn ith ibbb en bbzero vdd 0 kw_bb

@@ -20,7 +20,7 @@ rant antsrc ant 50
 * match, preamp and core as in kw_core_env, loaded by the baseband
 ith ith 0 {ith_host}
 xmatch ant rfin 0 kw_match
-xlna rfin rf iblna en zero vdd 0 kw_lna
+xlna rfin rf iblna en zero vg vdd 0 kw_lna
 xcore rf outa outb vg vg pg pg v vref iblna ibbb 0 0 0 0 en vdd 0 kw_core
 xbb outa outb bbp bbn ith ibbb en bbzero vdd 0 kw_bb
 

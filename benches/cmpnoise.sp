@@ -6,7 +6,7 @@
 * comparator shows its reset input capacitance.
 .subckt noise_rx ANT OUTA OUTB CMPP CMPN V VREF ITH EN VDD VSS
 xmatch ANT RFIN VSS kw_match
-xlna RFIN RF IBLNA EN ZERO VDD VSS kw_lna
+xlna RFIN RF IBLNA EN ZERO VG VDD VSS kw_lna
 xcore RF OUTA OUTB VG VG PG PG V VREF IBLNA IBBB VSS VSS VSS VSS EN VDD VSS kw_core
 xbb OUTA OUTB CMPP CMPN ITH IBBB EN ZERO VDD VSS kw_bb
 xcmp CMPP CMPN VSS EN DOUT VDD VSS kw_cmp

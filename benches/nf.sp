@@ -16,7 +16,7 @@ rs src ant 50 noisy=0
 xmatch ant rfin 0 kw_match
 
 * preamp into the detector, which also supplies its bias current
-xlna rfin rf iblna en 0 vddlna 0 kw_lna
+xlna rfin rf iblna en 0 vg vddlna 0 kw_lna
 xcore rf outa outb vg vg pg pg v vref iblna ibbb 0 0 0 0 en vdd 0 kw_core
 ith ith 0 {ith_host}
 xbb outa outb bbp bbn ith ibbb en bbzero vdd 0 kw_bb

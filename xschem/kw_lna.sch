@@ -10,6 +10,7 @@ C {opin.sym} -180 -660 0 0 {name=p2 lab=OUT}
 C {ipin.sym} -180 -640 0 0 {name=p3 lab=IB}
 C {ipin.sym} -180 -620 0 0 {name=p4 lab=EN}
 C {ipin.sym} -180 -600 0 0 {name=p5 lab=ZERO}
+C {iopin.sym} -180 -540 0 0 {name=p8 lab=VG}
 C {iopin.sym} -180 -580 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -180 -560 0 0 {name=p7 lab=VSS}
 T {Amplifier} 0 -540 0 0 0.3 0.3 {}
@@ -197,6 +198,18 @@ C {lab_pin.sym} 3380 560 0 0 {name=l107 lab=BLANKB}
 C {lab_pin.sym} 3420 590 0 1 {name=l108 lab=VSS}
 C {lab_pin.sym} 3420 560 0 1 {name=l109 lab=VSS}
 T {holds the dummy off in normal operation} 3520 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3000 720 0 0 {name=CKICK model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3000 690 0 1 {name=l110 lab=KICK}
+C {lab_pin.sym} 3000 750 0 1 {name=l111 lab=DUMD}
+T {2 pF, a copy of the detector's CGA. When ZERO falls, DUMD rises by I*RLD while OUT
+falls by I*RL, so this puts back into VG the charge that CGA draws out of it through RGA,
+which the VG loop would take 0.4 us to restore. Bottom plate on DUMD, the driven side} 3120 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3400 720 0 0 {name=RKICK w=0.5e-6 l=38.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3400 690 0 1 {name=l112 lab=KICK}
+C {lab_pin.sym} 3400 750 0 1 {name=l113 lab=VG}
+T {about 20 kohm: the charge arrives over some 40 ns, well within the response of the VG loop.
+A copy of RGA loads VG near the loop's unity-gain frequency and cost 4.4 deg of phase margin
+at ss_cold. Also keeps the dummy's RF while ZERO is high off VG} 3520 710 0 0 0.2 0.2 {}
 
 T {Wire estimates} 2000 160 0 0 0.3 0.3 {}
 C {capa.sym} 2000 260 0 0 {name=CwRFIN m=1 value=5f}

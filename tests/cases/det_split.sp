@@ -27,7 +27,7 @@ rloff rfl 0 {load_on ? 1e9 : 1e-3}
 * match, preamp and core as in kw_core_env, loaded by the baseband
 ith ith 0 {ith_host}
 xmatch ant rfin 0 kw_match
-xlna rfin rf iblna en 0 vdd 0 kw_lna
+xlna rfin rf iblna en 0 vg vdd 0 kw_lna
 xcore rfp rfl outa outb vg vg pg pg v vref iblna ibbb 0 0 0 0 en vdd 0 kw_core_split
 xbb outa outb bbp bbn ith ibbb en bbzero vdd 0 kw_bb
 

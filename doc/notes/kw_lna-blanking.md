@@ -5,6 +5,7 @@ While ZERO is high, the zeroing after the baseband must store the quiet level ev
 | Port | Direction | Function |
 |---|---|---|
 | ZERO | in | high blanks the RF path; kw_rx wires it from kw_bb |
+| VG | inout | the detector's load gate bias, into which the dummy returns the charge of the release, and which kw_rx wires to kw_core's VG |
 
 ## Design
 
@@ -32,7 +33,7 @@ At -20 dBm (the blank bench at tt with pdbm = -20, run by hand on a copy of its 
 
 ## Second blanking point: the cascode
 
-The preamp now also blanks after its input device. While ZERO is high, MNCAS pulls the cascode gate VCG to VSS and MPCAS opens it from VCAS, so MCAS is off and no RF current reaches OUT. MCS keeps its current, which a dummy cascode of the same size and gate level takes through its own rppd load (RLD), so the gate charge of MCS is that of normal operation and its gate, which RBIAS holds for 0.35 us, gets no step at the release. A third inverter (MZP3, MZN3) turns the dummy off one gate delay after MCAS turns on, so MCS never loses its current. MPCAS is 80 um because at 20 um the Cgd of MCAS moved VCG enough to cost 0.03 dB of NF; at 80 um NF, gain and RF at the detector are within 0.02 dB of a cascode gate tied to VCAS.
+The preamp now also blanks after its input device. While ZERO is high, MNCAS pulls the cascode gate VCG to VSS and MPCAS opens it from VCAS, so MCAS is off and no RF current reaches OUT. MCS keeps its current, which a dummy cascode of the same size and gate level takes through its own rppd load (RLD), so the gate charge of MCS is that of normal operation and its gate, which RBIAS holds for 0.35 us, gets no step at the release. A third inverter (MZP3, MZN3) turns the dummy off one gate delay after MCAS turns on, so MCS never loses its current. The dummy's drain also gives VG back, through CKICK and RKICK, the charge that the release draws out of it through the detector's CGA (Start-up: the release's kick read as A - B settling after ZERO, section The kick return). MPCAS is 80 um because at 20 um the Cgd of MCAS moved VCG enough to cost 0.03 dB of NF; at 80 um NF, gain and RF at the detector are within 0.02 dB of a cascode gate tied to VCAS.
 
 With both points the blank bench at -20 dBm gives (runs `blank` at tt and ss_cold with pdbm = -20, kw_core extracted, the other cells' schematics):
 
@@ -42,3 +43,5 @@ With both points the blank bench at -20 dBm gives (runs `blank` at tt and ss_col
 | blank, ss_cold, -20 dBm | -68.95 | 0.00030 | 107.1 | 3.79 |
 
 The leak at -20 dBm is 0.3 uV against the 0.05 mV of blank_leak, and the step left 0.5 us after the release is 3.8 uV against 10 uV. The kick while the preamp comes back on is 131 mV at tt and 158 mV at ss_cold at A - B, and it has settled within 0.5 us of the release. The open output at -20 dBm is negative: the detector's output inverts at that level at tt and ss_cold, which was first read here as compression (kw_det-strong-signal.md).
+
+With the kick return the same runs give -49.41 and -74.35 mV open, a leak of 0.00012 and 0.000019 mV, and a step of 2.87 and 5.74 uV 0.5 us after the release, at tt and ss_cold (Start-up: the release's kick read as A - B settling after ZERO, section The kick return).
