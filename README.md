@@ -44,8 +44,8 @@ fault mla_unit_dropped changed the schematic but not the drawn core
 The mended commit has not had a whole run; with the rows unchanged its verdict is
 expected to be SIGNOFF OPEN. The kick return in kw_lna (Start-up: the release's kick
 read as A - B settling after ZERO) came after that run. Of the benches it can move,
-startup, nf, loop, blank and det were run again on it, and chain, chain58, wake,
-cmpnoise, noise and op were not. The drawn core alone
+startup, nf, loop, blank, det, cmpnoise, noise and op were run again on it, and chain,
+chain58 and wake were not. The drawn core alone
 (`signoff run signoff/kw_core.toml`: DRC, LVS, extraction and the load error on the
 extracted netlist) gives SIGNOFF PASS, 73,058 um2.
 

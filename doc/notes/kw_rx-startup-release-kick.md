@@ -166,6 +166,7 @@ yet checked, is that this load on VG changes how much of the RF at MLA's gate re
 and MLB's gate. A larger RKICK would load VG less, at the cost of a slower return of the
 charge, and has not been tried.
 
-startup_release is met at every corner with 0.41 to 0.46 us. The other benches that hold
-kw_lna and VG (chain, chain58, wake, cmpnoise, noise, op) have not been run with the kick
-return.
+startup_release is met at every corner with 0.41 to 0.46 us. The noise and the operating
+point are unchanged: cmpnoise gives 135.05 uV at ss_cold (135.06 before), noise 143.78 uV
+at ss_cold (143.79 before), and op 102.27 mV at ss_hot. chain, chain58 and wake have not
+been run with the kick return.
