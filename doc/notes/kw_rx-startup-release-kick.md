@@ -92,7 +92,7 @@ With the kick return, VG moves by -71 mV and +43 mV at ss_cold and is back withi
 0.27 us after the release, against 0.44 us before.
 
 What is left at the comparator inputs is the kick that CGA puts on MLA's gate directly.
-With VG steady, MLB's gate no longer follows MLA's, so A - B carries more of that kick in
+With VG held, MLB's gate no longer follows MLA's, so A - B carries more of that kick in
 its first 100 ns (22.6 mV 50 ns after the release at ss_cold, against 8.7 mV before), and
 this now sets release_us at every corner. At tt it rose from 0.29 to 0.41 us and at
 ss_hot from 0.34 to 0.46 us. release_us is read at the clock instants, so it moves in
@@ -110,8 +110,9 @@ extracted, the other cells as schematics):
 | ss_cold | 7.34 | 5.84 | 0.41 | 7.75 |
 | ff_cold | 4.58 | 4.58 | 0.42 | 5.00 |
 
-The zeroing's own timing is untouched, and zero_lead_us is 4.58 us or more. At ff_cold A - B is within 0.1 mV of the stored level at every clock
-edge after EN, so settle_det_stored_us reads 0 there.
+The zeroing's own timing is untouched, and zero_lead_us is 4.58 us or more. At ff_cold
+A - B is within 0.1 mV of the stored level at every clock edge after EN, so
+settle_det_stored_us reads 0 there.
 
 The preamp's RF behaviour is unchanged, since VCG and its switches are as before (runs
 `nf`, kw_core extracted, the other cells as schematics). Here and below, before is the
