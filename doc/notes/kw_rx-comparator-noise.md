@@ -52,9 +52,54 @@ the noise bandwidth, not a low-frequency source, sets the figure.
 
 ## Attempts
 
-| Attempt | Result |
-|---|---|
-| 1: RBIAS as 1 Mohm of rhigh with a switch that shorts it while ZERO is high, and RPA taken between the pair's gates, in a separate work tree | not finished; no run of the cmpnoise rows on it was kept, so it gives no figure and is not in the design |
+Each attempt ran the cmpnoise bench at ss_cold, the worst corner, and the det bench at
+ss_hot, where det_out is shortest (`signoff sim signoff/kaowake.toml cmpnoise --corner
+ss_cold --schematic` and the same for det, 2026-12-25). The attempts build on each
+other. Figures on the schematic unless marked extracted.
 
-Rows cmp_noise and cmp_noise_frozen stay on signoff/pending with 135 and 137 uV at
-ss_cold. A further attempt is owed before either can stand at a release as unmet.
+| Attempt | noise_uv at ss_cold | det_mv at ss_hot | rf_mv at ss_hot |
+|---|---|---|---|
+| the design before | 134.0 (135.1 extracted) | 1.08 (0.986 extracted) | 17.14 |
+| 1: RBIAS as 1 Mohm of rhigh, shorted by MBYP and MBYPP while ZERO is high; RPA taken from GA to GB and RGA from GLA to GLB | 108.0 (109.3 extracted; 83.1 at tt) | 1.13 | 17.52 |
+| 2: 1 and the four gate resistors a third (3.3 and 1.7 kohm) with CPA, CPB 35 um and CGA, CGB 62 um square | 94.3 | 0.891 | 14.44 |
+| 3: 2 and the pair, loads and MR at four times the gate area (W and L doubled) | 83.1 | 0.257 | 10.2 |
+
+Attempt 1 takes RBIAS's noise below the band: with CIN it has a 3 us corner, far under
+the 26 MHz of the detector's coupling, and the bypass keeps the start-up as fast as
+before (startup_release 0.533 us at ss_cold, against 0.53 us). Tying RPB's and RGB's
+noise to both gates of each pair makes it common mode, so only RPA and RGA remain as
+differential sources. The higher RBIAS also loads RFIN less, which raises RF and det_mv.
+
+Attempt 1 is not in the design. With either of its parts, the det bench at ss_hot on
+the extracted core ran far longer than before: neither the kw_lna part nor the
+detector's part alone finished within the bench's 40 minutes, against 6 to 11 minutes
+for the design (at tt the detector's part finished in under 10 minutes and
+gave det_mv = 2.44 mV against 2.40 mV). The chain and wake benches run the same circuit
+over a longer time and would pass their limits. The same bench on the schematic core
+finished in minutes, and the cause of the slow runs was not found. Each part alone,
+extracted, at ss_cold:
+
+| Part of attempt 1 | noise_uv at ss_cold (extracted) |
+|---|---|
+| kw_lna only (RBIAS and its bypass) | 124.1 |
+| kw_det only (RPA and RGA between the gates) | 121.7 |
+| both | 109.3 |
+
+The detector's part was also drawn: kw_core's layout with RPA and RGA moved passed
+`signoff run signoff/kw_core.toml` (SIGNOFF PASS, 73,058 um2). It stays a candidate once
+the slow transient is understood.
+
+Attempts 2 and 3 lower the noise further but cost more signal than noise: the larger
+plates and the smaller resistors load RF, and the larger detector devices load it more
+and lower the conversion. They are not in the design.
+
+## Why 40 uV is out of reach here
+
+After attempt 3 the listing at ss_cold is spread over many devices, the largest 30 uV
+(RPA), then the loads' and pair's channel and flicker noise (24 uV each), RGA, MCS of
+kw_lna, RIA and RIB, the baseband pair and bleed devices (12 to 17 uV each). The decade
+from 1 to 10 MHz holds 65 of the 83 uV (61% of the power), inside the baseband's noise
+bandwidth, which bb_pole_low holds at 4 MHz or more. Reaching 40 uV would need every one of these
+sources cut by half in power or more at once, while the detector's conversion already
+misses at its weakest corners. Rows cmp_noise and cmp_noise_frozen stay on
+signoff/pending with the design's figures.
