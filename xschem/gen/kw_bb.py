@@ -13,7 +13,7 @@ P = sizes(dict(
     ith_w="4u", ith_l="4u", ref_ng=8, replica_ng=1,
     rs_w="4e-6", rs_l="11.3e-6",
     rl_w="4e-6", rl_l="460e-6",
-    cf_w="12.4e-6", cf_l="12.4e-6",
+    cf_w="11.8e-6", cf_l="11.8e-6",
     cc_w="115e-6", cc_l="116e-6",
     rth_w="4e-6", rth_l="3.2e-6",
     rcm_w="1e-6", rcm_l="90e-6",
@@ -54,7 +54,7 @@ s.mos("nmos", "MK1", 600, -200, d="BBP", g="KG", s="VSS", b="VSS", w=P["sink_w"]
 s.mos("nmos", "MK2", 900, -200, d="BBN", g="KG", s="VSS", b="VSS", w=P["sink_w"], l=P["sink_l"], ng=P["sink_ng"],
       reason="matches MK1")
 s.cmim("CF", 600, 0, "BBP", "BBN", P["cf_w"], P["cf_l"],
-       reason="0.23 pF beside kw_cmp's neutralised input through C_c, pole 4.1 to 5.0 MHz over the corners and crossings")
+       reason="0.21 pF beside kw_cmp's neutralised input through C_c, pole 4.0 to 4.9 MHz over the corners and the rows' crossings")
 
 # output coupling
 s.cmim("CC1", 900, 0, "BBP", "OUTP", P["cc_w"], P["cc_l"], reason="C_c = 20 pF, over 15 times kw_cmp's input, so a 400 us leak needs only 20 Mohm")

@@ -6,7 +6,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from sch import Schematic, sizes  # noqa: E402
 
-P = sizes(dict(pre_w="128u", pre_l="1.5u", pre_ng=16, pre_rl_l="230e-6", bias_r_l="290e-6", neut_w="7.3e-6",
+P = sizes(dict(pre_w="128u", pre_l="1.5u", pre_ng=16, pre_rl_l="230e-6", bias_r_l="290e-6", neut_w="6.3e-6",
                in_w="48u", in_l="1u", in_ng=8, tail_w="0.5u", tail_ng=1,
                xp_w="16u", xp_l="0.5u", xn_w="16u", xn_l="0.5u", rst_w="1u",
                sk_p="2u", sk_n="0.3u"), sys.argv[2:])
@@ -36,7 +36,7 @@ s.mos("pmos", "MG1", 600, -1300, d="PN", g="INP", s="PTAIL", b="VDD", w=P["pre_w
 s.mos("pmos", "MG2", 900, -1300, d="PP", g="INN", s="PTAIL", b="VDD", w=P["pre_w"], l=P["pre_l"], ng=P["pre_ng"],
       reason="matches MG1")
 s.cmim("CNP", 1200, -1300, "INP", "PP", P["neut_w"], P["neut_w"],
-       reason="about 80 fF from INP to the drain that swings with it cancels most of MG1's gate-drain Miller charge, so the input capacitance hardly follows the preamp's gain, which grows with VDD and the cold corners, and the baseband pole stays in its window")
+       reason="about 60 fF from INP to the drain that swings with it cancels most of MG1's gate-drain Miller charge; 80 fF overcancels it and the preamp keeps a memory of a 50 mV step (cmp bench, ss_hot), so the input capacitance hardly follows the preamp's gain, which grows with VDD and the cold corners, and the baseband pole stays in its window")
 s.cmim("CNN", 1500, -1300, "INN", "PN", P["neut_w"], P["neut_w"], reason="matches CNP for MG2")
 s.rppd("RG1", 620, -1150, "PP", "VSS", "2e-6", P["pre_rl_l"],
        reason="30 kohm, 0.3 V out at 10 uA, gain about 6 near weak inversion")

@@ -58,12 +58,26 @@ cancels that charge, so the input capacitance hardly moves with the gain (attemp
 and 2b). With 80 fF the pole spans 1.15:1 over the corners and crossings, inside the
 window's 1.25:1, and CF then carries the pole down into the window (attempt 3).
 
-Attempt 3 is the design. At the four corners the pole is 4.46 (tt), 4.19 (ss_hot), 4.37
-(ss_cold) and 4.64 MHz (ff_cold); bb_pole_low_crossing gives 4.32 MHz,
-bb_pole_high_crossing 4.83 MHz, and the crossings 4.97 (ss_bcs_hot), 4.19 (ff_wcs_cold)
-and 4.83 MHz (ff_hot_low). Every bbtrip row is met at every corner and crossing (trip
-0.387 to 0.468 mV, gain 7.55 to 9.61, leak 422 us or more). The cmp bench gives no wrong
-decision at tt and ss_cold. The margin at ss_bcs_hot is 0.6%, the thinnest of the set.
+Attempt 3 slices the -58 dBm word at ss_cold with no bit error (chain58, margin
+3.76 mV) and passed every bbtrip row, but the whole sign-off run of its commit (`.ci/run`
+on 671d154) failed cmp_decisions at ss_hot with two wrong decisions: 80 fF is more than
+the gate-drain capacitance it cancels, so the preamp's input sees a negative Miller
+part, and after a 50 mV step the preamp keeps enough memory to flip the next 1 mV
+decision. On the cmp bench at ss_hot, 80 fF gives two errors, 60 fF and 40 fF none.
+
+| Attempt | lowest pole | highest pole | ratio |
+|---|---|---|---|
+| 4: 60 fF (CNP, CNN 6.3 um square) and CF 11.8 um square (0.21 pF) | 3.88 MHz (ff_wcs_cold) | 4.89 MHz (ss_bcs_hot) | 1.26 |
+
+Attempt 4 is the design. At the four corners the pole is 4.28 (tt), 4.09 (ss_hot), 4.18
+(ss_cold) and 4.42 MHz (ff_cold); bb_pole_low_crossing (ss_cold at 1.32 V) gives 4.03
+MHz and bb_pole_high_crossing 4.73 MHz, so every row is met, the low crossing by 0.7%.
+Of the crossings outside the rows, ss_bcs_hot gives 4.89 MHz and ff_hot_low 4.73 MHz,
+and ff_wcs_cold 3.88 MHz still misses (3.49 MHz before), so it stays on the
+crossing_ff_wcs_cold line of signoff/pending. The cmp bench gives no wrong decision at
+the four corners and the four crossings. Trip 0.389 to 0.470 mV and gain 7.52 to 9.55
+over all of these runs. chain, chain58 and wake have not been run with 60 fF; they
+passed with 80 fF in the run above.
 
 doc/crossings.md holds the crossings run made before this fix, and its bbtrip lines show
 the older poles.
