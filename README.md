@@ -36,30 +36,29 @@ Every figure below comes from the netlists with kw_core as drawn and extracted
 (capacitance only) and the other four cells as schematics; the Python model and the
 self-test logic are not built yet, so their rows are not measured. Each line names its
 run, all on 2026-12-25. Every row not met stands on signoff/pending with its reason.
-The last whole sign-off run, `.ci/run` on a clean clone of commit d094108 (about 2 hours
-10 minutes on 8 cores), ended SIGNOFF FAIL for two causes mended after it: chain_strong's
-miss was not yet on signoff/pending (doc/notes/kw_det-strong-signal.md), and the planted
-fault mla_unit_dropped changed the schematic but not the drawn core
-(doc/notes/kw_core-fault-mla-layout.md). Every other row of that run was met or pending.
-The mended commit has not had a whole run; with the rows unchanged its verdict is
-expected to be SIGNOFF OPEN. The kick return in kw_lna (Start-up: the release's kick
-read as A - B settling after ZERO) came after that run. Of the benches it can move,
-startup, nf, loop, blank, det, cmpnoise, noise and op were run again on it, and chain,
-chain58 and wake were not. The drawn core alone
+The last whole sign-off run, `.ci/run` on a clean clone of commit 671d154 (about 1 hour
+50 minutes on 8 cores), ended SIGNOFF FAIL on one row outside signoff/pending:
+cmp_decisions gave two wrong decisions at ss_hot, because the 80 fF neutralising
+capacitors then in kw_cmp overcancel the preamp's Miller charge. They are 60 fF since
+(doc/notes/kw_bb-pole-spread.md), and the cmp bench gives no wrong decision with them at
+the four corners and the four crossings; bbtrip was run again at every corner, and
+chain, chain58 and wake were not. Every other row of that run was met or pending, the
+planted fault passed, and the commit's rows are expected to end SIGNOFF OPEN.
+The drawn core alone
 (`signoff run signoff/kw_core.toml`: DRC, LVS, extraction and the load error on the
 extracted netlist) gives SIGNOFF PASS, 73,058 um2.
 
 | Figure | Result | Run (`signoff sim signoff/kaowake.toml ...`) |
 |---|---|---|
-| word at -58 dBm, bit errors | 0 at tt, ss_hot, ss_cold and ff_cold; smallest margin at the comparator inputs 3.32 mV (ff_cold) | chain58 at each corner |
-| supply power, enabled | 2.26 mW at tt (limit 2.4) | chain58 --corner tt |
-| start-up, EN to ready | 5.00 to 7.75 us (limit 10) | startup at each corner |
+| word at -58 dBm, bit errors | 0 at tt, ss_hot, ss_cold and ff_cold; smallest margin at the comparator inputs 3.32 mV (ff_cold) in the d094108 run, not read from the later one | `.ci/run` on 671d154 and on d094108 |
+| supply power, enabled | 2.26 mW at tt (limit 2.4) | `.ci/run` on 671d154 |
+| start-up, EN to ready | 4.87 to 7.75 us (limit 10) | `.ci/run` on 671d154 |
 | ZERO after EN | 4.58 to 7.34 us, 4.58 us or more after A - B has settled | startup at each corner |
-| comparator inputs settled after ZERO falls | 0.41 to 0.46 us (row 0.5 us) | startup at each corner |
-| wake: first whole word after 10 us, ZERO falling inside a one | no bit error at the four corners and after an EN restart at tt, ZERO inside a one at each, smallest margin 4.31 mV (ss_hot), on the deck mended in doc/notes/kw_rx-wake-envelope.md | `.ci/run` on commit d094108 |
-| chain offset after zeroing, 3 sigma at A - B, 20 samples | sigma 0.037 mV at tt, 0.044 mV at ss_hot; 3 sigma about the mean -0.140 to 0.124 mV at ss_hot (row 0.15 mV) | offset --corner tt,ss_hot |
-| baseband gain, pole, trip point at A - B | 8.51 to 9.50, 4.19 to 4.64 MHz, 0.387 to 0.460 mV at the four corners; pole 4.19 to 4.97 MHz over the crossings and the rows' 85 C and 1.32 V runs | bbtrip at each corner, and `signoff sim sweeps/crossings.toml bbtrip` at each crossing, after the preamp's input was neutralised (doc/notes/kw_bb-pole-spread.md) |
-| leak time constant of the coupling | 422 to 779 us (row 400 us) | bbtrip at each corner, with the neutralised preamp |
+| comparator inputs settled after ZERO falls | 0.29 to 0.46 us (row 0.5 us) | `.ci/run` on 671d154 |
+| wake: first whole word after 10 us, ZERO falling inside a one | no bit error at the four corners and after an EN restart at tt, ZERO inside a one at each (with the kick return and 80 fF neutralisation) | `.ci/run` on 671d154 |
+| chain offset after zeroing, 3 sigma at A - B, 20 samples | 3 sigma about the mean -0.128 to 0.101 mV at ss_hot (row 0.15 mV) | `.ci/run` on 671d154 |
+| baseband gain, pole, trip point at A - B | 8.46 to 9.46, 4.09 to 4.42 MHz, 0.389 to 0.461 mV at the four corners; pole 4.03 MHz at ss_cold and 1.32 V, 4.73 MHz at ff_cold, 85 C and 1.08 V | bbtrip at each corner, after the preamp's input was neutralised (doc/notes/kw_bb-pole-spread.md) |
+| leak time constant of the coupling | 425 to 781 us (row 400 us) | bbtrip at each corner, with the neutralised preamp |
 | every biased device from the edge of its region | 102.3 mV at ss_hot (row 100 mV) | op at each corner |
 | noise at the comparator inputs, referred to A - B | 94 to 135 uV (row 40 uV, missed) | cmpnoise at each corner |
 | word at -20 dBm, bit errors | 8 at tt and 8 at ss_cold, every one read as a zero (row 0, missed; doc/notes/kw_det-strong-signal.md); 0 at the two hot crossings | `.ci/run` on commit d094108; make crossings |

@@ -169,5 +169,6 @@ charge, and has not been tried.
 
 startup_release is met at every corner with 0.41 to 0.46 us. The noise and the operating
 point are unchanged: cmpnoise gives 135.05 uV at ss_cold (135.06 before), noise 143.78 uV
-at ss_cold (143.79 before), and op 102.27 mV at ss_hot. chain, chain58 and wake have not
-been run with the kick return.
+at ss_cold (143.79 before), and op 102.27 mV at ss_hot. The whole sign-off run of commit
+671d154 (`.ci/run`) met startup_release (0.29 to 0.46 us), chain, chain58 and every
+wake row with the kick return.
