@@ -41,8 +41,9 @@ The last whole sign-off run, `.ci/run` on a clean clone of commit 671d154 (about
 cmp_decisions gave two wrong decisions at ss_hot, because the 80 fF neutralising
 capacitors then in kw_cmp overcancel the preamp's Miller charge. They are 60 fF since
 (doc/notes/kw_bb-pole-spread.md), and the cmp bench gives no wrong decision with them at
-the four corners and the four crossings; bbtrip was run again at every corner, and
-chain, chain58 and wake were not. Every other row of that run was met or pending, the
+the four corners and the four crossings; bbtrip was run again at every corner, chain58 at
+every corner and wake at tt (with the EN restart) and ss_hot, with no bit error (runs on
+3e43748); the other rows were not run again. Every other row of that run was met or pending, the
 planted fault passed, and the commit's rows are expected to end SIGNOFF OPEN.
 The drawn core alone
 (`signoff run signoff/kw_core.toml`: DRC, LVS, extraction and the load error on the
@@ -50,7 +51,7 @@ extracted netlist) gives SIGNOFF PASS, 73,058 um2.
 
 | Figure | Result | Run (`signoff sim signoff/kaowake.toml ...`) |
 |---|---|---|
-| word at -58 dBm, bit errors | 0 at tt, ss_hot, ss_cold and ff_cold; smallest margin at the comparator inputs 3.32 mV (ff_cold) in the d094108 run, not read from the later one | `.ci/run` on 671d154 and on d094108 |
+| word at -58 dBm, bit errors | 0 at tt, ss_hot, ss_cold and ff_cold; smallest margin at the comparator inputs 3.04 mV (ff_cold), 3.45 to 3.84 mV at the others | chain58 at each corner on 3e43748 |
 | supply power, enabled | 2.26 mW at tt (limit 2.4) | `.ci/run` on 671d154 |
 | start-up, EN to ready | 4.87 to 7.75 us (limit 10) | `.ci/run` on 671d154 |
 | ZERO after EN | 4.58 to 7.34 us, 4.58 us or more after A - B has settled | startup at each corner |

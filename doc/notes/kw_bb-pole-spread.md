@@ -76,8 +76,10 @@ Of the crossings outside the rows, ss_bcs_hot gives 4.89 MHz and ff_hot_low 4.73
 and ff_wcs_cold 3.88 MHz still misses (3.49 MHz before), so it stays on the
 crossing_ff_wcs_cold line of signoff/pending. The cmp bench gives no wrong decision at
 the four corners and the four crossings. Trip 0.389 to 0.470 mV and gain 7.52 to 9.55
-over all of these runs. chain, chain58 and wake have not been run with 60 fF; they
-passed with 80 fF in the run above.
+over all of these runs. chain58 with 60 fF slices the -58 dBm word with no bit
+error at the four corners, margin 3.04 (ff_cold) to 3.84 mV (`signoff sim
+signoff/kaowake.toml chain58 --corner C` on 3e43748), and wake gives no bit error at tt,
+after the EN restart at tt and at ss_hot (margins 4.56, 4.55 and 4.17 mV).
 
 doc/crossings.md holds the crossings run made before this fix, and its bbtrip lines show
 the older poles.
