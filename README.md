@@ -39,12 +39,13 @@ run, all on 2026-12-25. Every row not met stands on signoff/pending with its rea
 The last whole sign-off run, `.ci/run` on a clean clone of commit 671d154 (about 1 hour
 50 minutes on 8 cores), ended SIGNOFF FAIL on one row outside signoff/pending:
 cmp_decisions gave two wrong decisions at ss_hot, because the 80 fF neutralising
-capacitors then in kw_cmp overcancel the preamp's Miller charge. They are 60 fF since
+capacitors then in kw_cmp overcancel the preamp's Miller charge. Every other row of that
+run was met or pending, and the planted fault passed. The capacitors are 60 fF since
 (doc/notes/kw_bb-pole-spread.md), and the cmp bench gives no wrong decision with them at
 the four corners and the four crossings; bbtrip was run again at every corner, chain58 at
 every corner and wake at tt (with the EN restart) and ss_hot, with no bit error (runs on
-3e43748); the other rows were not run again. Every other row of that run was met or pending, the
-planted fault passed, and the commit's rows are expected to end SIGNOFF OPEN.
+3e43748); the other rows were not run again, and the verdict expected for this commit is
+SIGNOFF OPEN.
 The drawn core alone
 (`signoff run signoff/kw_core.toml`: DRC, LVS, extraction and the load error on the
 extracted netlist) gives SIGNOFF PASS, 73,058 um2.
