@@ -36,7 +36,7 @@ s.mos("pmos", "MG1", 600, -1300, d="PN", g="INP", s="PTAIL", b="VDD", w=P["pre_w
 s.mos("pmos", "MG2", 900, -1300, d="PP", g="INN", s="PTAIL", b="VDD", w=P["pre_w"], l=P["pre_l"], ng=P["pre_ng"],
       reason="matches MG1")
 s.cmim("CNP", 1200, -1300, "INP", "PP", P["neut_w"], P["neut_w"],
-       reason="about 60 fF from INP to the drain that swings with it cancels most of MG1's gate-drain Miller charge; 80 fF overcancels it and the preamp keeps a memory of a 50 mV step (cmp bench, ss_hot), so the input capacitance hardly follows the preamp's gain, which grows with VDD and the cold corners, and the baseband pole stays in its window")
+       reason="about 60 fF from INP to the drain that swings with it cancels most of MG1's gate-drain Miller charge, so the input capacitance hardly follows the preamp's gain, which grows with VDD and the cold corners, and the baseband pole stays in its window. 80 fF overcancels it, and the preamp then keeps a memory of a 50 mV step (cmp bench, ss_hot)")
 s.cmim("CNN", 1500, -1300, "INN", "PN", P["neut_w"], P["neut_w"], reason="matches CNP for MG2")
 s.rppd("RG1", 620, -1150, "PP", "VSS", "2e-6", P["pre_rl_l"],
        reason="30 kohm, 0.3 V out at 10 uA, gain about 6 near weak inversion")
