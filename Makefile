@@ -12,7 +12,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 CORE_LEAVES := kw_opamp kw_bias kw_det
 CELLS := kw_lna kw_core kw_bb kw_cmp kw_att
 
-.PHONY: all netlists test chain crossings patterns clean layout layout-png
+.PHONY: all netlists test chain crossings patterns clean layout layout-png logic
 .SECONDARY:
 all: netlists
 
@@ -80,6 +80,32 @@ crossings: netlists
 
 patterns: netlists
 	sweeps/patterns.sh
+
+# self-test logic: Verilator bench against the model, then the Icarus reset test
+LOGIC := build/logic
+LOGIC_RTL := rtl/kw_selftest.sv
+
+$(LOGIC)/kw_selftest_tb: $(LOGIC_RTL) tb/kw_selftest_tb.cpp tests/cases/selftest_prbs_words.h
+	@mkdir -p $(LOGIC)
+	verilator --cc --exe --build -j 1 --build-jobs 1 -Wall --top-module kw_selftest \
+		--Mdir $(LOGIC)/verilator -CFLAGS "-I$(CURDIR)/tests/cases" \
+		-o $(CURDIR)/$@ $(LOGIC_RTL) tb/kw_selftest_tb.cpp >$(LOGIC)/verilator.log 2>&1 \
+		|| { tail -20 $(LOGIC)/verilator.log; exit 1; }
+
+# the testbench comes first so that its timescale covers the RTL
+$(LOGIC)/kw_selftest_reset.vvp: $(LOGIC_RTL) tb/kw_selftest_reset_tb.sv
+	@mkdir -p $(LOGIC)
+	iverilog -g2012 -Wall -Wno-timescale -o $@ tb/kw_selftest_reset_tb.sv $(LOGIC_RTL)
+
+# both run before the verdict, so both figures are always printed
+logic: $(LOGIC)/kw_selftest_tb $(LOGIC)/kw_selftest_reset.vvp
+	@bench=0; reset=0; \
+	$(LOGIC)/kw_selftest_tb tests/cases/selftest_errors.txt >$(LOGIC)/bench.log 2>&1 || bench=$$?; \
+	vvp -n $(LOGIC)/kw_selftest_reset.vvp >$(LOGIC)/reset.log 2>&1 || reset=$$?; \
+	grep '^FAIL' $(LOGIC)/bench.log | head -20; \
+	grep '^failures=' $(LOGIC)/bench.log || { echo "the Verilator bench printed no figure"; bench=1; }; \
+	grep '^unknown_outputs=' $(LOGIC)/reset.log || { echo "the reset test printed no figure"; reset=1; }; \
+	test $$bench -eq 0 -a $$reset -eq 0
 
 clean:
 	rm -rf build
