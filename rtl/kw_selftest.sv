@@ -70,7 +70,8 @@ module kw_selftest #(
         end
     end
 
-    // PRBS, Fibonacci form shifting towards bit 0
+    // PRBS, Fibonacci form shifting towards bit 0. The new bit is the one sent,
+    // because the first 16 bits out of bit 0 would be the seed and show no tap.
     logic [15:0] prbs;
     logic        prbs_next_bit;
 

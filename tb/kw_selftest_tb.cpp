@@ -184,7 +184,7 @@ class Model {
 };
 
 // The comparator trusts the tone level only once ATT_ON has held it for three
-// cycles and does not change at the edge itself; other decisions are random.
+// cycles and does not change at the edge itself. Every other decision is random.
 class Chain {
   public:
     Chain() : random(12345) {}
