@@ -1,0 +1,235 @@
+"""The model bench: block runs at one corner, then the link model (python3 -m kaowake.model_bench)."""
+
+import dataclasses
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from kaowake import measure, model, offset
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# Fixed seeds 1 to OFFSET_SAMPLES draw the chain offset's mismatch samples.
+OFFSET_SAMPLES = 8
+WORKERS = 2
+
+WEAK_LEVELS_DBM = (-64, -61, -58)
+CHECK_LEVEL_DBM = -50
+CLOCK_PHASES = tuple(index * model.CLOCK_SECONDS / 4 for index in range(4))
+STEP_AT = 9e-6
+STEP_VOLTS = 1e-3
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+NOISE_SHARE = re.compile(r"^onoise_total_n\.(\S.*?)\s*=\s*(\S+)\s*$")
+
+
+class RunError(RuntimeError):
+    """A block run failed, or printed no figure where one was expected."""
+
+
+def printed_figures(text):
+    """Every 'name = number' line of an ngspice log, the last of each name."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1).lower()] = float(match.group(2))
+    return figures
+
+
+def mismatch_header(text, seed):
+    """The corner's header with the kit's mismatch sections and one seed."""
+    sections = re.compile(r"^(\.lib\s+\S+\s+)((?:mos|res|cap|hbt)_\w+?)\s*$", re.M)
+    changed, count = sections.subn(lambda match: f"{match.group(1)}{match.group(2)}_mismatch", text)
+    seeded, seeds = re.subn(r"(?m)^(\.option\s+.*?)seed=\d+", rf"\g<1>seed={seed}", changed)
+    if count < 4 or seeds != 1:
+        raise RunError("the corner's header has not the model sections and seed that a mismatch sample needs")
+    return seeded
+
+
+class Runner:
+    def __init__(self, folder, header, netlist):
+        self.folder = Path(folder)
+        self.header = Path(header)
+        self.netlist = Path(netlist)
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise RunError(f"{path} does not exist")
+
+    def run(self, name, deck, expected, header=None):
+        """Run one deck with the corner's header and cells, and return its printed figures."""
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        header_path = self.header
+        if header is not None:
+            header_path = folder / "header.spice"
+            header_path.write_text(header)
+
+        lines = (ROOT / deck).read_text().replace("$ROOT", str(ROOT)).splitlines()
+        text = [lines[0], f".include {header_path}", f".include {self.netlist}", *lines[1:]]
+        (folder / "deck.sp").write_text("\n".join(text) + "\n")
+
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+        log = done.stdout + done.stderr
+        (folder / "deck.log").write_text(log)
+        if done.returncode != 0:
+            raise RunError(f"{name}: ngspice exited with {done.returncode} ({folder / 'deck.log'})")
+        errors = [line for line in log.splitlines() if line.lstrip().lower().startswith("error")]
+        if errors:
+            raise RunError(f"{name}: {errors[0].strip()}")
+
+        figures = printed_figures(log)
+        missing = [figure for figure in expected if figure not in figures]
+        if missing:
+            raise RunError(f"{name}: no figure {', '.join(missing)} in {folder / 'deck.log'}")
+        return folder, figures, log
+
+
+def comparator_noise(log, preamp_gain):
+    """The comparator's own noise at its inputs: its devices' shares at the preamp output.
+
+    An estimate from .noise with the latch in reset: the latch's own noise, which the
+    preamp's gain divides, is left out.
+    """
+    shares = {}
+    for line in log.splitlines():
+        match = NOISE_SHARE.match(line.strip())
+        if not match:
+            continue
+        name = match.group(1)
+        device = name.rsplit(".", 1)[0]
+        if device not in shares or len(name) < len(shares[device][0]):
+            shares[device] = (name, float(match.group(2)))
+    own = [value for device, (_, value) in shares.items() if device.startswith("xcmp.")]
+    if not own:
+        raise RunError("the noise summary holds no share of the comparator's devices")
+    return math.sqrt(sum(value**2 for value in own)) / preamp_gain
+
+
+def step_response(folder):
+    columns = measure.read_columns(folder / "step.dat", ("time", "ab", "cmp", "zero"))
+    time = columns["time"]
+    if time[-1] < STEP_AT + (model.WORD_BITS + 2) * model.BIT_SECONDS:
+        raise RunError("the step run ends before the pulse response is complete")
+    before = measure.sample(time, columns["cmp"], np.array([STEP_AT - 10e-9]))[0]
+    after = time >= STEP_AT
+    return time[after] - STEP_AT, (columns["cmp"][after] - before) / STEP_VOLTS
+
+
+def block_runs(runner):
+    jobs = {
+        "levels": ("benches/model/levels.sp", ["det64_mv", "det61_mv", "det58_mv", "det50_mv",
+                                                "rf64_mv", "rf61_mv", "rf58_mv", "rf50_mv"], None),
+        "nf": ("benches/nf.sp", ["nf_db", "ant_rf_db"], None),
+        "bbtrip": ("benches/bbtrip.sp", ["trip_mv", "gain", "pole_mhz"], None),
+        "cmpnoise": ("benches/cmpnoise.sp", ["noise_uv", "frozen_uv"], None),
+        "step": ("benches/model/step.sp", [], None),
+        "cmpown": ("benches/model/cmpown.sp", ["preamp_gain"], None),
+    }
+    header = runner.header.read_text()
+    for seed in range(1, OFFSET_SAMPLES + 1):
+        jobs[f"offset_{seed}"] = ("benches/offset.sp", [], mismatch_header(header, seed))
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {name: pool.submit(runner.run, name, deck, expected, sample)
+                   for name, (deck, expected, sample) in jobs.items()}
+        return {name: future.result() for name, future in futures.items()}
+
+
+def blocks_from_runs(runs):
+    _, levels, _ = runs["levels"]
+    _, nf, _ = runs["nf"]
+    _, bbtrip, _ = runs["bbtrip"]
+    _, noise, _ = runs["cmpnoise"]
+    own_folder, own, own_log = runs["cmpown"]
+    step_folder, _, _ = runs["step"]
+
+    weak_rf = [1e-3 * levels[f"rf{-level}_mv"] for level in WEAK_LEVELS_DBM]
+    weak_out = [1e-3 * levels[f"det{-level}_mv"] for level in WEAK_LEVELS_DBM]
+
+    offsets = []
+    for name, (folder, _, _) in runs.items():
+        if name.startswith("offset_"):
+            columns = measure.read_columns(folder / "offset.dat", ("time", "ab", "cmp", "zero", "dout", "refs"))
+            offsets.append(1e-3 * offset.figures(columns)["offset_mv"])
+    if len(offsets) != OFFSET_SAMPLES:
+        raise RunError("a chain offset sample is missing")
+
+    time, step = step_response(step_folder)
+    gain = bbtrip["gain"]
+    blocks = model.Blocks(
+        rf_gain=10 ** (nf["ant_rf_db"] / 20),
+        nf_db=nf["nf_db"],
+        conversion=model.fit_conversion(weak_rf, weak_out),
+        trip=1e-3 * bbtrip["trip_mv"],
+        noise=1e-6 * noise["noise_uv"],
+        frozen=1e-6 * noise["frozen_uv"],
+        comparator_noise=comparator_noise(own_log, own["preamp_gain"]) / gain,
+        offset_mean=float(np.mean(offsets)),
+        offset_sigma=float(np.std(offsets, ddof=1)),
+        noise_bandwidth_hz=math.pi / 2 * 1e6 * bbtrip["pole_mhz"],
+        pulse=model.pulse_response(time, step, gain, CLOCK_PHASES),
+    )
+    return blocks, 1e-3 * levels["det50_mv"], 1e-3 * levels["det58_mv"]
+
+
+def figures(blocks, transistors_50dbm, transistors_58dbm):
+    results = {
+        "miss_rate": model.miss_rate(blocks, -58),
+        "false_wake": model.false_wake(blocks),
+        "false_wake_log10": model.false_wake_log10(blocks),
+        "agreement_db": model.agreement_db(blocks, CHECK_LEVEL_DBM, transistors_50dbm),
+        "miss_rate_64dbm": model.miss_rate(blocks, -64),
+        "det58_mv": 1e3 * model.detector_output(blocks, -58),
+        "det58_transistors_mv": 1e3 * transistors_58dbm,
+        "det50_mv": 1e3 * model.detector_output(blocks, CHECK_LEVEL_DBM),
+        "det50_transistors_mv": 1e3 * transistors_50dbm,
+        "trip_mv": 1e3 * blocks.trip,
+        "offset_mean_mv": 1e3 * blocks.offset_mean,
+        "offset_3sigma_mv": 3e3 * math.hypot(blocks.offset_sigma, blocks.frozen),
+        "noise_uv": 1e6 * blocks.noise,
+        "comparator_noise_uv": 1e6 * blocks.comparator_noise,
+        "mixed_noise_uv": 1e6 * model.mixed_noise(blocks, -58),
+        "isi_pct": 100 * model.interference(blocks),
+    }
+
+    # no level up to -20 dBm reaches the target when the offset alone sinks a bit
+    sensitivity = model.sensitivity_dbm(blocks)
+    if math.isfinite(sensitivity):
+        results["sensitivity_dbm"] = sensitivity
+    return results
+
+
+def write_record(path, blocks, levels, results):
+    """The block figures, the detector levels and the results, for the datasheet's plots."""
+    record = {"blocks": dataclasses.asdict(blocks), "levels": levels, "results": results}
+    path.write_text(json.dumps(record, indent=1) + "\n")
+
+
+def main():
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        runner = Runner(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+        runs = block_runs(runner)
+        blocks, at_50, at_58 = blocks_from_runs(runs)
+        results = figures(blocks, at_50, at_58)
+        write_record(Path(folder) / "model.json", blocks, runs["levels"][1], results)
+    except KeyError as error:
+        print(f"model: {error} is not set", file=sys.stderr)
+        return 2
+    except (RunError, measure.MeasureError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 2
+    measure.print_figures(results)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
