@@ -12,7 +12,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 CORE_LEAVES := kw_opamp kw_bias kw_det
 CELLS := kw_lna kw_core kw_bb kw_cmp kw_att
 
-.PHONY: all netlists test chain crossings patterns clean layout layout-png logic
+.PHONY: all netlists test chain crossings patterns clean layout layout-png logic flow
 .SECONDARY:
 all: netlists
 
@@ -106,6 +106,11 @@ logic: $(LOGIC)/kw_selftest_tb $(LOGIC)/kw_selftest_reset.vvp
 	grep '^failures=' $(LOGIC)/bench.log || { echo "the Verilator bench printed no figure"; bench=1; }; \
 	grep '^unknown_outputs=' $(LOGIC)/reset.log || { echo "the reset test printed no figure"; reset=1; }; \
 	test $$bench -eq 0 -a $$reset -eq 0
+
+# self-test logic through OpenROAD-flow-scripts to a routed design in build/flow, timed at the
+# slow and fast corners; prints setup_slack_ns, hold_slack_ns and route_violations
+flow:
+	flow/run.sh
 
 clean:
 	rm -rf build
