@@ -64,4 +64,4 @@ The Icarus reset test (tb/kw_selftest_reset_tb.sv) starts with every input unkno
 | `make logic` | 0 | 0 |
 | `make logic` in a copy with tests/faults/selftest_prbs_tap.patch | 47 | 0 |
 
-Synthesis with Yosys (`synth -top kw_selftest`, generic cells, not mapped to sg13g2_stdcell) gives 225 cells, 65 of them flip-flops. The OpenROAD flow has not been run on it.
+Synthesis with Yosys (`synth -top kw_selftest`, generic cells, not mapped to sg13g2_stdcell) gives 225 cells, 65 of them flip-flops. Through the OpenROAD flow (`make flow`) it is 366 cells of sg13g2_stdcell, routed; doc/notes/kw_selftest-flow.md has its figures.
