@@ -12,7 +12,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 CORE_LEAVES := kw_opamp kw_bias kw_det
 CELLS := kw_lna kw_core kw_bb kw_cmp kw_att
 
-.PHONY: all netlists test chain crossings patterns clean layout layout-png logic flow
+.PHONY: all netlists test chain crossings patterns strong clean layout layout-png logic flow
 .SECONDARY:
 all: netlists
 
@@ -80,6 +80,10 @@ crossings: netlists
 
 patterns: netlists
 	sweeps/patterns.sh
+
+# outside CI: the chain at raised RF levels, for the datasheet's largest level
+strong: netlists
+	sweeps/strong.sh
 
 # self-test logic: Verilator bench against the model, then the Icarus reset test
 LOGIC := build/logic

@@ -1,8 +1,5 @@
 #!/usr/bin/env bash
-# kw_selftest through OpenROAD-flow-scripts to a routed design in build/flow, then timed at the
-# slow and the fast corner of sg13g2_stdcell, one at a time, with the flow's own extraction.
-# Prints setup_slack_ns, hold_slack_ns and route_violations on stdout, and nothing else; any
-# failed step, missing report or unread number ends it non-zero before a figure is printed.
+# kw_selftest routed by the stock flow, then timed at slow and fast
 set -euo pipefail
 cd "$(dirname "$0")/.."
 ROOT=$PWD

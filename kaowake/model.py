@@ -3,6 +3,7 @@
 import math
 from dataclasses import dataclass
 
+import numpy as np
 from scipy.special import log_ndtr
 
 BOLTZMANN = 1.380649e-23
@@ -20,14 +21,16 @@ class Blocks:
     """Block figures at one corner, every voltage at A - B in volts unless named otherwise.
 
     rf_gain is the RF amplitude at the detector input over half the antenna's EMF (the
-    voltage across a matched load), from .ac. conversion is k in A - B = k * RF^2, from
-    transients at the weak levels. pulse[phase][j] is A - B's share at the decision of the
-    bit j bits after a lone one of unit size, for each clock phase (pulse response).
+    voltage across a matched load), from .ac. The detector gives A - B = k2 RF^2 + k4 RF^4
+    (conversion k2, expansion k4), fitted on transients at the weak levels.
+    pulse[phase][j] is A - B's share at the decision of the bit j bits after a lone one of
+    unit size, for each clock phase (pulse response).
     """
 
     rf_gain: float
     nf_db: float
     conversion: float
+    expansion: float
     trip: float
     noise: float
     frozen: float
@@ -54,8 +57,15 @@ def rf_amplitude(blocks, power_dbm):
 
 
 def detector_output(blocks, power_dbm):
-    """A - B of a steady one: the detector squares its RF."""
-    return blocks.conversion * rf_amplitude(blocks, power_dbm) ** 2
+    """A - B of a steady one: the detector squares its RF, and a little more at higher levels."""
+    square = rf_amplitude(blocks, power_dbm) ** 2
+    return blocks.conversion * square + blocks.expansion * square**2
+
+
+def detector_slope(blocks, power_dbm):
+    """d(A - B)/d(RF) at the level's RF amplitude."""
+    amplitude = rf_amplitude(blocks, power_dbm)
+    return 2 * blocks.conversion * amplitude + 4 * blocks.expansion * amplitude**3
 
 
 def rf_noise_density(blocks):
@@ -67,12 +77,12 @@ def rf_noise_density(blocks):
 def mixed_noise(blocks, power_dbm):
     """RF noise that the carrier mixes down to A - B.
 
-    With RF = S cos(wt) + n_c cos(wt) + n_s sin(wt), the detector gives k (S^2 + 2 S n_c + ...),
-    so the carrier scales the in-phase noise n_c by the detector's slope 2 k S. n_c has a
-    one-sided density of twice the RF density, taken over the baseband's noise bandwidth.
+    With RF = (S + n_c) cos(wt) + n_s sin(wt), the carrier turns the in-phase noise n_c into
+    A - B through the detector's slope at S (2 k2 S for a square law). n_c has a one-sided
+    density of twice the RF density, taken over the baseband's noise bandwidth.
     """
     in_phase = math.sqrt(2 * rf_noise_density(blocks) * blocks.noise_bandwidth_hz)
-    return 2 * blocks.conversion * rf_amplitude(blocks, power_dbm) * in_phase
+    return detector_slope(blocks, power_dbm) * in_phase
 
 
 def noise_sigma(blocks, carrier_dbm=None):
@@ -226,11 +236,14 @@ def _interpolate(time, values, at):
 
 
 def fit_conversion(rf_amplitudes, outputs):
-    """k of A - B = k * RF^2, least squares through the origin on the given levels."""
-    if len(rf_amplitudes) != len(outputs) or len(outputs) < 2:
-        raise ValueError("the conversion needs two or more levels")
-    squares = [amplitude**2 for amplitude in rf_amplitudes]
-    denominator = sum(square**2 for square in squares)
-    if denominator <= 0:
+    """k2 and k4 of A - B = k2 RF^2 + k4 RF^4, least squares on the given levels."""
+    if len(rf_amplitudes) != len(outputs) or len(outputs) < 3:
+        raise ValueError("the detector's curve needs three or more levels")
+    squares = np.array(rf_amplitudes, dtype=float) ** 2
+    if np.any(squares <= 0):
         raise ValueError("no RF at the detector")
-    return sum(square * output for square, output in zip(squares, outputs)) / denominator
+    terms = np.column_stack([squares, squares**2])
+    (conversion, expansion), *_ = np.linalg.lstsq(terms, np.array(outputs, dtype=float), rcond=None)
+    if conversion <= 0:
+        raise ValueError("the detector's output does not rise with its RF")
+    return float(conversion), float(expansion)

@@ -23,6 +23,7 @@ WORKERS = 2
 WEAK_LEVELS_DBM = (-64, -61, -58)
 CHECK_LEVEL_DBM = -50
 CLOCK_PHASES = tuple(index * model.CLOCK_SECONDS / 4 for index in range(4))
+NOISE_BUDGET = 40e-6
 STEP_AT = 9e-6
 STEP_VOLTS = 1e-3
 
@@ -56,9 +57,9 @@ def mismatch_header(text, seed):
 
 class Runner:
     def __init__(self, folder, header, netlist):
-        self.folder = Path(folder)
-        self.header = Path(header)
-        self.netlist = Path(netlist)
+        self.folder = Path(folder).resolve()
+        self.header = Path(header).resolve()
+        self.netlist = Path(netlist).resolve()
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise RunError(f"{path} does not exist")
@@ -164,10 +165,12 @@ def blocks_from_runs(runs):
 
     time, step = step_response(step_folder)
     gain = bbtrip["gain"]
+    conversion, expansion = model.fit_conversion(weak_rf, weak_out)
     blocks = model.Blocks(
         rf_gain=10 ** (nf["ant_rf_db"] / 20),
         nf_db=nf["nf_db"],
-        conversion=model.fit_conversion(weak_rf, weak_out),
+        conversion=conversion,
+        expansion=expansion,
         trip=1e-3 * bbtrip["trip_mv"],
         noise=1e-6 * noise["noise_uv"],
         frozen=1e-6 * noise["frozen_uv"],
@@ -199,6 +202,12 @@ def figures(blocks, transistors_50dbm, transistors_58dbm):
         "mixed_noise_uv": 1e6 * model.mixed_noise(blocks, -58),
         "isi_pct": 100 * model.interference(blocks),
     }
+
+    # the same chain with the noise and the frozen noise at their 40 uV budgets, which
+    # tells whether the noise is what a miss is owed to
+    budget = dataclasses.replace(blocks, noise=NOISE_BUDGET, frozen=NOISE_BUDGET)
+    results["miss_rate_noise_budget"] = model.miss_rate(budget, -58)
+    results["false_wake_noise_budget"] = model.false_wake(budget)
 
     # no level up to -20 dBm reaches the target when the offset alone sinks a bit
     sensitivity = model.sensitivity_dbm(blocks)

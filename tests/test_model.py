@@ -21,6 +21,7 @@ def plain_blocks(**changes):
         rf_gain=rf_gain,
         nf_db=3.0,
         conversion=conversion,
+        expansion=0.0,
         trip=0.5e-3,
         noise=0.5e-3 / 3,
         frozen=0.0,
@@ -141,11 +142,18 @@ def test_sensitivity_meets_its_target():
     assert model.miss_rate(blocks, level - 0.01) > 1e-3
 
 
-def test_conversion_fit_known_answer():
-    amplitudes = [0.012, 0.017, 0.024]
-    assert model.fit_conversion(amplitudes, [2.0 * a**2 for a in amplitudes]) == pytest.approx(2.0)
+def test_detector_curve_fit_known_answer():
+    amplitudes = [0.009, 0.013, 0.018, 0.024]
+    outputs = [2.0 * a**2 + 300.0 * a**4 for a in amplitudes]
+    conversion, expansion = model.fit_conversion(amplitudes[:3], outputs[:3])
+    assert (conversion, expansion) == pytest.approx((2.0, 300.0), rel=1e-6)
+    blocks = plain_blocks(conversion=conversion, expansion=expansion, rf_gain=0.024 / (model.emf_amplitude(-58) / 2))
+    assert model.detector_output(blocks, -58) == pytest.approx(outputs[3], rel=1e-6)
+    assert model.detector_slope(blocks, -58) == pytest.approx(4.0 * 0.024 + 1200.0 * 0.024**3, rel=1e-6)
     with pytest.raises(ValueError):
-        model.fit_conversion([0.01], [1e-4])
+        model.fit_conversion(amplitudes[:2], outputs[:2])
+    with pytest.raises(ValueError):
+        model.fit_conversion(amplitudes[:3], [-value for value in outputs[:3]])
 
 
 def test_pulse_response_of_one_pole():

@@ -1,0 +1,86 @@
+# Link model
+
+The model turns the block figures at one corner into the two rates that the specification
+asks for: missed wakes per 16-bit word at -58 dBm and false wakes per word with no signal.
+It lives in kaowake/model.py, and the bench `model` (kaowake/model_bench.py) makes its own
+block runs at the corner through signoff's header and netlist, with kw_core extracted and
+the other cells as schematics, then prints the figures. Each run of the bench also leaves
+model.json in its folder, from which the datasheet's plots are drawn.
+
+## Block runs
+
+| Parameter | Run | Deck |
+|---|---|---|
+| RF gain from the antenna's EMF/2 to the detector input, NF | .ac and .noise at 400 MHz, match and preamp into the detector | benches/nf.sp |
+| detector curve A - B against RF amplitude | one transient with -64, -61, -58 and -50 dBm for 1.5 us each | benches/model/levels.sp |
+| trip point at A - B, baseband gain and pole | .op and .ac of kw_bb with the comparator as its load | benches/bbtrip.sp |
+| noise at A - B from 1 kHz, and the noise frozen when ZERO falls | .noise of the receiver, quiet antenna | benches/cmpnoise.sp |
+| comparator noise | .noise of kw_cmp's preamp with the latch in reset, its own devices' shares | benches/model/cmpown.sp |
+| chain offset after zeroing | 8 mismatch samples (seeds 1 to 8) of the offset deck | benches/offset.sp |
+| pulse response | a 1 mV step at A - B after the zeroing, kw_bb and kw_cmp | benches/model/step.sp |
+
+The detector is taken as A - B = k2 S^2 + k4 S^4 for an RF amplitude S, fitted on the three
+weak levels (-64, -61 and -58 dBm). The -50 dBm level of the same transient is not used in
+the fit. The model predicts it from the .ac gain and the curve, and agreement_db compares
+that prediction with the transistors. The comparator noise is an estimate: .noise cannot
+see a clocked latch, so the model takes the noise that the comparator's own devices put at
+its preamp output, from 1 kHz to 1 GHz, divides it by the preamp gain and then by the
+baseband gain. The latch's own noise, which the preamp gain divides, is left out.
+
+## Equations
+
+For an available power P from the 50 ohm antenna, the EMF is 2 sqrt(2 R P) and the RF
+amplitude at the detector is S = G EMF/2, where G is the .ac gain. A one gives
+A - B = k2 S^2 + k4 S^4 at its steady level, and at a decision this is multiplied by the
+pulse response: the share h_j of a lone one at the decision j bits later, read from the
+step run at the last clock of each bit. Four clock phases, 0 to 94 ns before the end of the
+bit, are tried and the worst is kept. The word's decision levels are therefore
+
+    x_n = (k2 S^2 + k4 S^4) * sum_j b_(n-j) h_j
+
+with the word 0xB2C6 sent MSB first, after 16 zeros or after a copy of itself.
+
+The noise at a decision, referred to A - B, is
+
+    sigma^2 = sigma_bb^2 + sigma_cmp^2 + sigma_mix^2
+
+where sigma_bb is the receiver's noise from 1 kHz (cmpnoise), sigma_cmp the comparator's
+and sigma_mix the RF noise that the carrier mixes down. The noise at the detector input has
+a one-sided density N = 4 k T0 R F (G/2)^2, and its in-phase part, 2 N over the baseband's
+noise bandwidth B = (pi/2) f_pole, passes through the detector's slope:
+
+    sigma_mix = (2 k2 S + 4 k4 S^3) sqrt(2 N B)
+
+sigma_mix counts only in a one. The chain offset is the mean of the 8 samples plus or
+minus 3 sigma, where sigma combines the samples' spread with the frozen noise:
+
+    offset = mean +- 3 sqrt(sigma_offset^2 + sigma_frozen^2)
+
+The comparator decides one when x_n > trip + offset. A bit is wrong with probability
+Q((x_n - trip - offset)/sigma) for a one and Q((trip + offset - x_n)/sigma) for a zero, and
+a word is missed when any of its 16 bits is wrong:
+
+    miss = 1 - prod_n (1 - p_n)
+
+taken at the worse offset, the worse phase and the worse leading bits. With no signal, a
+false wake needs the noise alone to write out the word, eight ones and eight zeros:
+
+    false = Q(t/sigma)^8 (1 - Q(t/sigma))^8,  t = trip + mean - 3 sqrt(sigma_offset^2 + sigma_frozen^2)
+
+The tail Q is evaluated through its logarithm, so that rates far below 1e-300 stay exact in
+false_wake_log10.
+
+## Figures
+
+| Figure | Meaning |
+|---|---|
+| miss_rate | missed wakes per word at -58 dBm |
+| miss_rate_64dbm | the same at -64 dBm (stretch row) |
+| false_wake, false_wake_log10 | false wakes per word with no signal |
+| agreement_db | the model's A - B at -50 dBm against the transistors' in the same run, magnitude in dB |
+| sensitivity_dbm | the weakest level at which missed wakes stay at 1e-3 or under, when one exists |
+| det58_mv, det50_mv | the model's A - B at -58 and -50 dBm, beside the transistors' (det58_transistors_mv, det50_transistors_mv) |
+| trip_mv, offset_mean_mv, offset_3sigma_mv | trip point, mean chain offset and its 3 sigma with the frozen noise, at A - B |
+| noise_uv, comparator_noise_uv, mixed_noise_uv | the three noise terms at A - B, the last at -58 dBm |
+| isi_pct | the largest share of a one at another bit's decision |
+| miss_rate_noise_budget, false_wake_noise_budget | both rates with sigma_bb and sigma_frozen at their 40 uV budgets, which shows what a miss is owed to |
