@@ -12,7 +12,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 CORE_LEAVES := kw_opamp kw_bias kw_det
 CELLS := kw_lna kw_core kw_bb kw_cmp kw_att
 
-.PHONY: all netlists test chain crossings patterns strong clean layout layout-png logic flow
+.PHONY: all netlists test chain crossings patterns strong datasheet-plots clean layout layout-png logic flow
 .SECONDARY:
 all: netlists
 
@@ -80,6 +80,12 @@ crossings: netlists
 
 patterns: netlists
 	sweeps/patterns.sh
+
+# the datasheet's plots from a whole sign-off run (values.csv) and the model's records
+DATASHEET_VALUES ?= build/signoff/kaowake/spec/values.csv
+DATASHEET_MODEL ?= build/signoff/kaowake/spec
+datasheet-plots:
+	python3 -m kaowake.datasheet_plots --values $(DATASHEET_VALUES) --model $(DATASHEET_MODEL) --out doc/datasheet
 
 # outside CI: the chain at raised RF levels, for the datasheet's largest level
 strong: netlists

@@ -4,7 +4,7 @@ import argparse
 import csv
 import json
 import sys
-from dataclasses import fields
+from dataclasses import fields, replace
 from pathlib import Path
 
 import matplotlib
@@ -17,7 +17,7 @@ from kaowake import model  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 LEVELS_DBM = (-64, -61, -58, -50)
-STYLE = {"tt": "k-", "ss_hot": "r-", "ss_cold": "b-", "ff_cold": "g-"}
+COLOUR = {"tt": "k", "ss_hot": "r", "ss_cold": "b", "ff_cold": "g"}
 
 
 class PlotError(RuntimeError):
@@ -70,8 +70,8 @@ def detector_plot(records, out):
         record = records[corner]
         blocks = blocks_of(record)
         measured = [record["levels"][f"det{-level}_mv"] for level in LEVELS_DBM]
-        axes.semilogy(LEVELS_DBM, measured, STYLE[corner][0] + "o", label=f"{corner}, transistors")
-        axes.semilogy(levels, [1e3 * model.detector_output(blocks, level) for level in levels], STYLE[corner],
+        axes.semilogy(LEVELS_DBM, measured, "o", color=COLOUR[corner], label=f"{corner}, transistors")
+        axes.semilogy(levels, [1e3 * model.detector_output(blocks, level) for level in levels], color=COLOUR[corner],
                       linewidth=0.8)
     axes.axhline(1.0, color="grey", linestyle=":", linewidth=0.8)
     axes.set_xlabel("input level at the antenna (dBm)")
@@ -86,22 +86,32 @@ def detector_plot(records, out):
 
 def miss_plot(records, out):
     figure, axes = plt.subplots(figsize=(5.5, 3.8))
-    levels = np.linspace(-70, -40, 61)
+    levels = np.linspace(-72, -46, 53)
+    budget = model_budget_noise()
     for corner in CORNERS:
         blocks = blocks_of(records[corner])
         rates = [max(model.miss_rate(blocks, level), 1e-12) for level in levels]
-        axes.semilogy(levels, rates, STYLE[corner], label=corner)
+        axes.semilogy(levels, rates, color=COLOUR[corner], label=corner)
+        quiet = replace(blocks, noise=budget, frozen=budget)
+        rates = [max(model.miss_rate(quiet, level), 1e-12) for level in levels]
+        axes.semilogy(levels, rates, color=COLOUR[corner], linestyle="--", linewidth=0.8)
     axes.axhline(1e-3, color="grey", linestyle=":", linewidth=0.8)
     axes.axvline(-58, color="grey", linestyle=":", linewidth=0.8)
     axes.set_ylim(1e-12, 1.5)
     axes.set_xlabel("input level at the antenna (dBm)")
     axes.set_ylabel("missed wakes per word")
-    axes.set_title("Miss rate from the model, chain offset at the worse 3 sigma", fontsize=9)
+    axes.set_title("Model; dashed: noise and frozen noise at their 40 uV budgets", fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(out / "miss_rate.png", dpi=110)
     plt.close(figure)
+
+
+def model_budget_noise():
+    from kaowake import model_bench
+
+    return model_bench.NOISE_BUDGET
 
 
 def attenuation_plot(rows, out):

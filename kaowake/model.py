@@ -104,6 +104,11 @@ def log_tail(x):
     return float(log_ndtr(-x))
 
 
+def log_inside(x):
+    """ln (1 - Q(x)), the log of the chance of staying within x sigma on the tail's side."""
+    return float(log_ndtr(x))
+
+
 def decision_levels(blocks, power_dbm, bits, pulse):
     """A - B at each decision: the bits' pulses added up (intersymbol interference)."""
     height = detector_output(blocks, power_dbm)
@@ -129,11 +134,9 @@ def word_error_logs(blocks, power_dbm, offset, pulse, leading):
     right = []
     for bit, level in list(zip(bits, levels))[len(leading):]:
         if bit:
-            sigma = noise_sigma(blocks, power_dbm)
-            right.append(math.log1p(-math.exp(log_tail((level - trip) / sigma))))
+            right.append(log_inside((level - trip) / noise_sigma(blocks, power_dbm)))
         else:
-            sigma = noise_sigma(blocks)
-            right.append(math.log1p(-math.exp(log_tail((trip - level) / sigma))))
+            right.append(log_inside((trip - level) / noise_sigma(blocks)))
     return right
 
 
@@ -160,7 +163,7 @@ def false_wake_log10(blocks):
     trip = blocks.trip + min(chain_offsets(blocks))
     sigma = noise_sigma(blocks)
     one = log_tail(trip / sigma)
-    zero = math.log1p(-math.exp(one))
+    zero = log_inside(trip / sigma)
     ones = sum(word_bits())
     return (ones * one + (WORD_BITS - ones) * zero) / math.log(10)
 

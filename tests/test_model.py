@@ -49,6 +49,11 @@ def test_miss_rate_by_hand():
     assert model.miss_rate(plain_blocks(), -58) == pytest.approx(1 - (1 - TAIL_3) ** 16, rel=1e-9)
 
 
+def test_a_one_far_under_the_trip_is_always_missed():
+    blocks = plain_blocks(rf_gain=plain_blocks().rf_gain / 100)
+    assert model.miss_rate(blocks, -58) == 1.0
+
+
 def test_twice_the_noise_halves_the_distance():
     blocks = plain_blocks(noise=2 * plain_blocks().noise)
     assert model.miss_rate(blocks, -58) == pytest.approx(1 - (1 - TAIL_1_5) ** 16, rel=1e-9)

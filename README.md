@@ -32,45 +32,47 @@ decision; nothing is measured or trimmed.
 
 ## Results
 
-Every figure below comes from the netlists with kw_core as drawn and extracted
-(capacitance only) and the other four cells as schematics; the Python model and the
-self-test logic are not built yet, so their rows are not measured. Each line names its
-run, all on 2026-12-25. Every row not met stands on signoff/pending with its reason.
-The last whole sign-off run, `.ci/run` on a clean clone of commit 671d154 (about 1 hour
-50 minutes on 8 cores), ended SIGNOFF FAIL on one row outside signoff/pending:
-cmp_decisions gave two wrong decisions at ss_hot, because the 80 fF neutralising
-capacitors then in kw_cmp overcancel the preamp's Miller charge. Every other row of that
-run was met or pending, and the planted fault passed. The capacitors are 60 fF since
-(doc/notes/kw_bb-pole-spread.md), and the cmp bench gives no wrong decision with them at
-the four corners and the four crossings; bbtrip was run again at every corner, chain58 at
-every corner and wake at tt (with the EN restart) and ss_hot, with no bit error (runs on
-3e43748); the other rows were not run again, and the verdict expected for this commit is
-SIGNOFF OPEN.
-The drawn core alone
-(`signoff run signoff/kw_core.toml`: DRC, LVS, extraction and the load error on the
-extracted netlist) gives SIGNOFF PASS, 73,058 um2.
+The datasheet (doc/datasheet.md) gives every figure with its limit, worst corner and run.
+The last whole sign-off run, `.ci/run` on a clean clone of commit acbde2b (1 hour 56
+minutes on 8 cores, 2026-12-26), ended SIGNOFF OPEN: every row not met is on
+signoff/pending with its reason, and the drawn core alone (`signoff run
+signoff/kw_core.toml`: DRC, LVS, extraction and the load error on the extracted netlist)
+gave SIGNOFF PASS, 73,058 um2. That commit had no link model and no self-test logic in
+sign-off. They came after it without changing a circuit, and their figures below come
+from their own runs; they have not yet been through a whole `.ci/run`.
 
-| Figure | Result | Run (`signoff sim signoff/kaowake.toml ...`) |
+Figures of the CI run are from the netlists with kw_core as drawn and extracted
+(capacitance only) and the other four cells as schematics.
+
+| Figure | Result | Run |
 |---|---|---|
-| word at -58 dBm, bit errors | 0 at tt, ss_hot, ss_cold and ff_cold; smallest margin at the comparator inputs 3.04 mV (ff_cold), 3.45 to 3.84 mV at the others | chain58 at each corner on 3e43748 |
-| supply power, enabled | 2.26 mW at tt (limit 2.4) | `.ci/run` on 671d154 |
-| start-up, EN to ready | 4.87 to 7.75 us (limit 10) | `.ci/run` on 671d154 |
-| ZERO after EN | 4.58 to 7.34 us, 4.58 us or more after A - B has settled | startup at each corner |
-| comparator inputs settled after ZERO falls | 0.29 to 0.46 us (row 0.5 us) | `.ci/run` on 671d154 |
-| wake: first whole word after 10 us, ZERO falling inside a one | no bit error at the four corners and after an EN restart at tt, ZERO inside a one at each (with the kick return and 80 fF neutralisation) | `.ci/run` on 671d154 |
-| chain offset after zeroing, 3 sigma at A - B, 20 samples | 3 sigma about the mean -0.128 to 0.101 mV at ss_hot (row 0.15 mV) | `.ci/run` on 671d154 |
-| baseband gain, pole, trip point at A - B | 8.46 to 9.46, 4.09 to 4.42 MHz, 0.389 to 0.461 mV at the four corners; pole 4.03 MHz at ss_cold and 1.32 V, 4.73 MHz at ff_cold, 85 C and 1.08 V | bbtrip at each corner, after the preamp's input was neutralised (doc/notes/kw_bb-pole-spread.md) |
-| leak time constant of the coupling | 425 to 781 us (row 400 us) | bbtrip at each corner, with the neutralised preamp |
-| every biased device from the edge of its region | 102.3 mV at ss_hot (row 100 mV) | op at each corner |
-| noise at the comparator inputs, referred to A - B | 94 to 135 uV (row 40 uV, missed) | cmpnoise at each corner |
-| word at -20 dBm, bit errors | 8 at tt and 8 at ss_cold, every one read as a zero (row 0, missed; doc/notes/kw_det-strong-signal.md); 0 at the two hot crossings | `.ci/run` on commit d094108; make crossings |
-| detector output at -58 dBm | 0.982 mV at ss_hot with the kick return, 0.986 mV before it (row 1.0 mV, missed), 7.66 mV at ss_cold before it | det --corner ss_hot, ss_cold |
+| word at -50 dBm, bit errors | 0 at the four corners and in 8 mismatch samples at tt | CI run |
+| word at -58 dBm, bit errors (no device noise in a transient) | 0 at the four corners; smallest margin at the comparator 3.04 mV (ff_cold) | CI run |
+| wake: first whole word after 10 us from EN rising, host already sending | 0 bit errors at the four corners and after an EN restart at tt | CI run |
+| supply power, enabled | 2.26 mW at tt (limit 2.4) | CI run |
+| start-up, EN to ready | 4.99 to 7.75 us (limit 10) | CI run |
+| ZERO after EN; comparator inputs settled after ZERO falls | 4.58 to 7.34 us; 0.41 to 0.46 us (row 0.5 us) | CI run |
+| chain offset after zeroing, 3 sigma at A - B, 20 samples | -0.132 to 0.103 mV at ss_hot (row 0.15 mV) | CI run |
+| each tuned load against V*R1/VREF | 0.19% or less at the corners, 4.97% worst of 20 mismatch samples (limit 6%) | CI run |
+| phase margins of the replica and V-to-I loops | 58.4 deg or more (limit 55) | CI run |
+| attenuation of the test path | 39.52 to 40.43 dB (limit 40 +- 1.5) | CI run |
+| NF at ss_hot | 4.28 dB (limit 6), schematic | CI run |
+| detector output at -58 dBm | 0.982 mV at ss_hot (row 1.0 mV, missed), 2.39 to 7.65 mV at the others | CI run |
+| noise at the comparator inputs referred to A - B, and frozen at the release | 92 to 135 uV and 94 to 137 uV (rows 40 uV, missed) | CI run |
+| word at -20 dBm | 8 bit errors at tt and ss_cold (row 0, missed) | CI run |
+| missed wakes per word at -58 dBm | 0.37 (ss_hot) to 0.99 (ss_cold) against 1e-3, missed; 3.9e-8 or less with the noise at its 40 uV budget | model, `signoff sim signoff/kaowake.toml model` at each corner on af27654 |
+| false wakes per word, no signal | 1.2e-10 at ss_hot, 3.8e-7 to 1.3e-5 at the others, against 2.2e-9 | model, the same runs |
+| model against transistors, A - B at -50 dBm | 0.18 dB at tt (limit 1 dB) | model, the same runs |
+| comparator's own noise referred to A - B (estimate) | 7.8 to 13.1 uV | model, the same runs |
+| self-test logic | 0 failures and 0 unknown outputs; routed with 0 violations, setup slack 9.645 ns and hold slack 0.107 ns at slow and fast with 5% derate | `make logic`, `make flow` |
 
-The crossings of the specification's ranges are in doc/crossings.md (`make crossings`),
-with what they found in doc/notes/kw_rx-crossings.md; the 1010 and 1100 patterns with the
-clock phase stepped are in doc/patterns.md (`make patterns`). One chain run (10.1 us of
-simulated time) takes about 26 minutes on one core with the extracted core while seven
-other runs share the machine (chain58 at each corner, four at once).
+The model blames every missed word on the noise: the chain offset at 3 sigma with the
+noise frozen at the release brings the lowest trip point near zero, and the noise at each
+decision is 92 to 135 uV, so the zeros err (doc/model.md). The crossings of the
+specification's ranges are in doc/crossings.md (`make crossings`), the 1010 and 1100
+patterns in doc/patterns.md (`make patterns`), and the chain at raised levels in
+doc/strong.md (`make strong`). One chain run (10.1 us of simulated time) takes about 26
+minutes on one core with the extracted core while seven other runs share the machine.
 
 ![kw_core as drawn](doc/kw_core_layout.png)
 
@@ -107,24 +109,22 @@ spice/kw_board.spice and is used only by the benches.
 ## Use
 
 The project needs the `signoff` command, ngspice, xschem, Magic, KLayout with its Python
-module and the IHP SG13G2 kit under PDK_ROOT. signoff's verdict is its last line; only
-SIGNOFF PASS is signed off. While figures stand on signoff/pending the verdict is
-SIGNOFF OPEN.
+module, Verilator, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts, and the IHP SG13G2
+kit under PDK_ROOT. signoff's verdict is its last line; only SIGNOFF PASS is signed off.
+While figures stand on signoff/pending the verdict is SIGNOFF OPEN.
 
 Build the netlists, draw kw_core and extract it:
 
     make netlists
 
-Run the chain once at the typical corner:
-
-    make chain
-
-Run the tests (unit tests, then `signoff run signoff/kw_core.toml`, the drawn core's DRC,
-LVS and load error, then `signoff run signoff/kaowake.toml`, the whole receiver with
-kw_core as extracted):
+Then sign off, which runs the unit tests, then `signoff run signoff/kw_core.toml` (the
+drawn core's DRC, LVS and load error) and `signoff run signoff/kaowake.toml` (the whole
+receiver with kw_core as extracted, the link model, the self-test logic and its flow):
 
     make test
 
-Outside CI, `make crossings` runs each block's shortest bench at the crossings of the
-specification's ranges into doc/crossings.md, and `make patterns` runs the chain with
-the 1010 and 1100 patterns and four clock phases into doc/patterns.md.
+Outside CI, `make chain` runs the chain once at the typical corner, `make crossings` runs
+each block's shortest bench at the crossings of the specification's ranges into
+doc/crossings.md, `make patterns` runs the chain with the 1010 and 1100 patterns and four
+clock phases into doc/patterns.md, `make strong` runs the chain at -40, -30 and -20 dBm into
+doc/strong.md, and `make datasheet-plots` draws the datasheet's plots from a sign-off run.
