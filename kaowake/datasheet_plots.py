@@ -13,7 +13,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from kaowake import model  # noqa: E402
+from kaowake import model, model_bench  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 LEVELS_DBM = (-64, -61, -58, -50)
@@ -63,6 +63,14 @@ def blocks_of(record):
     return model.Blocks(**values)
 
 
+def save(figure, axes, path, which="both"):
+    axes.grid(True, which=which, linewidth=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
+
+
 def detector_plot(records, out):
     figure, axes = plt.subplots(figsize=(5.5, 3.8))
     levels = np.linspace(-66, -48, 50)
@@ -77,17 +85,13 @@ def detector_plot(records, out):
     axes.set_xlabel("input level at the antenna (dBm)")
     axes.set_ylabel("detector output A - B (mV)")
     axes.set_title("Detector output; lines: model, fitted at -64 to -58 dBm", fontsize=9)
-    axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(out / "detector_output.png", dpi=110)
-    plt.close(figure)
+    save(figure, axes, out / "detector_output.png")
 
 
 def miss_plot(records, out):
     figure, axes = plt.subplots(figsize=(5.5, 3.8))
     levels = np.linspace(-72, -46, 53)
-    budget = model_budget_noise()
+    budget = model_bench.NOISE_BUDGET
     for corner in CORNERS:
         blocks = blocks_of(records[corner])
         rates = [max(model.miss_rate(blocks, level), 1e-12) for level in levels]
@@ -101,17 +105,7 @@ def miss_plot(records, out):
     axes.set_xlabel("input level at the antenna (dBm)")
     axes.set_ylabel("missed wakes per word")
     axes.set_title("Model; dashed: noise and frozen noise at their 40 uV budgets", fontsize=9)
-    axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(out / "miss_rate.png", dpi=110)
-    plt.close(figure)
-
-
-def model_budget_noise():
-    from kaowake import model_bench
-
-    return model_bench.NOISE_BUDGET
+    save(figure, axes, out / "miss_rate.png")
 
 
 def attenuation_plot(rows, out):
@@ -126,11 +120,7 @@ def attenuation_plot(rows, out):
     axes.set_ylim(38, 42)
     axes.set_ylabel("attenuation at 400 MHz (dB)")
     axes.set_title("Test attenuator", fontsize=9)
-    axes.grid(True, axis="y", linewidth=0.3)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(out / "attenuation.png", dpi=110)
-    plt.close(figure)
+    save(figure, axes, out / "attenuation.png", which="major")
 
 
 def load_error_plot(rows, out):
