@@ -109,8 +109,9 @@ spice/kw_board.spice and is used only by the benches.
 ## Use
 
 The project needs the `signoff` command, ngspice, xschem, Magic, KLayout with its Python
-module, Verilator, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts, and the IHP SG13G2
-kit under PDK_ROOT. signoff's verdict is its last line; only SIGNOFF PASS is signed off.
+module, Verilator, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts, Python with numpy,
+scipy and pytest (matplotlib for the datasheet's plots), and the IHP SG13G2 kit under
+PDK_ROOT. signoff's verdict is its last line; only SIGNOFF PASS is signed off.
 While figures stand on signoff/pending the verdict is SIGNOFF OPEN.
 
 Build the netlists, draw kw_core and extract it:
