@@ -16,3 +16,7 @@ ss_hot, the corner with the lowest baseband pole. tests/faults/bb_pole_cap_slip.
 kw_bb's pole capacitor CF a side of 118 um in place of 11.8 um. On the schematic at tt this
 moves the pole from 4.28 MHz to 0.22 MHz and the interference from 0.14% to 60 to 78%
 over the four clock phases (bbtrip and benches/model/step.sp).
+
+With the patch applied to a copy of commit fb7d6db, `signoff sim signoff/kaowake.toml model
+--corner ss_hot` (extracted core) gives isi_pct 85.2 and miss_rate 1, so model_isi fails;
+the bench itself runs to the end, with every block run and figure.
