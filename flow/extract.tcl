@@ -1,12 +1,11 @@
-# Parasitics of the routed kw_selftest, for timing.tcl: OpenRCX with the platform's rules
-# (RCX_RULES), as the flow's own final report extracts them, written as SPEF. Also counts
-# the cells and their area, fillers left out.
+# SPEF of the routed kw_selftest with the platform's RCX rules, and its cell count
 read_db $::env(KW_ODB)
 
 define_process_corner -ext_model_index 0 X
 extract_parasitics -ext_model_file $::env(KW_RCX_RULES)
 write_spef $::env(KW_SPEF)
 
+# cells and area, fillers left out
 set cells 0
 set fillers 0
 set area 0.0

@@ -1,13 +1,13 @@
-# Times the routed kw_selftest at one corner, whose Liberty alone is loaded (KW_LIB), with a 5%
-# derate, late and early, on cells and nets. Parasitics: the SPEF that extract.tcl writes with
-# OpenRCX from the routed wires, not the flow's RC estimate. The platform's rules have one
-# corner, so the same SPEF serves slow and fast.
+# routed kw_selftest at one corner, with only that corner's Liberty loaded
 read_liberty $::env(KW_LIB)
 read_db $::env(KW_ODB)
 
 # the tree is built: the SDC makes the clock propagated
 set ::clock_tree_built 1
 read_sdc $::env(KW_SDC)
+
+# OpenRCX's SPEF, not the flow's estimate; the platform's rules have one corner, so the
+# same SPEF serves slow and fast
 read_spef $::env(KW_SPEF)
 
 set_timing_derate -late 1.05 -cell_delay

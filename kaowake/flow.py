@@ -1,9 +1,4 @@
-"""Figures of kw_selftest's flow from its reports (flow/run.sh): python3 -m kaowake.flow.
-
-Reads the timing report of each corner (flow/timing.tcl), the detailed router's log and its
-DRC report, and prints setup_slack_ns and hold_slack_ns, the worst over the corners, and
-route_violations. A report that is missing, or that lacks a figure, is an error.
-"""
+"""Figures of kw_selftest's flow from its reports: python3 -m kaowake.flow."""
 
 import argparse
 import math

@@ -1,5 +1,5 @@
-# After clock tree synthesis: read the SDC again with the tree built, so that the clock is
-# propagated, then repair setup and hold at both corners and legalise the placement.
+# After the clock tree the SDC is read again so that the clock is propagated, then setup
+# and hold are repaired at both corners.
 set ::clock_tree_built 1
 read_sdc $::env(KW_SDC_FILE)
 estimate_parasitics -placement
