@@ -97,6 +97,7 @@ frozen noise at their 40 uV budgets the model meets 1e-3 from -59.0 dBm at ss_ho
 | 16-bit word at -50 dBm, bit errors | 0 at every corner and over mismatch | 0 at the four corners and in 8 mismatch samples at tt |
 | word at -58 dBm, bit errors (no device noise in a transient) | 0 | 0 at the four corners; smallest margin at the comparator 3.04 mV (ff_cold) |
 | word at -20 dBm, bit errors | 0 | 8 at tt and ss_cold: missed |
+| largest level of -40, -30 and -20 dBm at which the word is still sliced | | -40 dBm at ss_cold and ff_cold, -30 dBm at tt, -20 dBm at ss_hot (`make strong` on af27654, doc/strong.md) |
 | first whole word after 10 us from EN rising, host already sending at -50 dBm | 0 | 0 at the four corners, and after an EN restart at tt |
 | supply power, enabled, tt and 1.2 V | 2.4 mW or less | 2.26 mW |
 | supply power, enabled, other corners | | 1.73 mW (ss_cold) to 2.90 mW (ff_cold) |

@@ -128,3 +128,9 @@ detector gives the right sign at both corners, so the next step is a gain contro
 leaves OUT's operating point alone. Less RF on the pair's gate against more on the loads'
 gates (CPA smaller, CGA larger) is still open as well, but it trades against det_out at
 -58 dBm, since the product falls with the pair's RF too, and it needs the drawn core changed.
+
+The chain at -40, -30 and -20 dBm at the four corners (`make strong` on af27654,
+doc/strong.md) places the limit: the word is sliced at -40 dBm everywhere, at -30 dBm at tt
+and ss_hot but not at ss_cold and ff_cold (8 bit errors each), and at -20 dBm only at
+ss_hot. The cold corners, where the detector converts most, fail first, as the crossing of
+the pair's own rectification with the product of pair and loads predicts.
