@@ -12,7 +12,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 CORE_LEAVES := kw_opamp kw_bias kw_det
 CELLS := kw_lna kw_core kw_bb kw_cmp kw_att
 
-.PHONY: all netlists test chain crossings patterns clean layout layout-png logic
+.PHONY: all netlists test chain crossings patterns clean layout layout-png logic cosim
 .SECONDARY:
 all: netlists
 
@@ -65,7 +65,7 @@ layout-png: doc/kw_core_layout.png
 doc/kw_core_layout.png: build/layout/kw_core.gds layout/kw_core_png.py
 	GDS=$< PNG=$@ klayout -zz -r layout/kw_core_png.py
 
-test: netlists
+test: netlists cosim
 	python3 -m pytest -q tests
 	signoff run signoff/kw_core.toml
 	signoff run signoff/kaowake.toml
@@ -106,6 +106,16 @@ logic: $(LOGIC)/kw_selftest_tb $(LOGIC)/kw_selftest_reset.vvp
 	grep '^failures=' $(LOGIC)/bench.log || { echo "the Verilator bench printed no figure"; bench=1; }; \
 	grep '^unknown_outputs=' $(LOGIC)/reset.log || { echo "the reset test printed no figure"; reset=1; }; \
 	test $$bench -eq 0 -a $$reset -eq 0
+
+# kw_selftest for ngspice's d_cosim (simulation="ivlng"). The .vvp runs in the libvvp
+# installed beside ngspice's code models, so it must come from the same Icarus release.
+COSIM := build/cosim/kw_selftest_cosim.vvp
+
+cosim: $(COSIM)
+
+$(COSIM): tb/kw_selftest_cosim.sv $(LOGIC_RTL)
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -Wno-timescale -s kw_selftest_cosim -o $@ $^
 
 clean:
 	rm -rf build
