@@ -33,9 +33,10 @@ decision; nothing is measured or trimmed.
 ## Results
 
 Every figure below comes from the netlists with kw_core as drawn and extracted
-(capacitance only) and the other four cells as schematics; the Python model and the
-self-test logic are not built yet, so their rows are not measured. Each line names its
-run, all on 2026-12-25. Every row not met stands on signoff/pending with its reason.
+(capacitance only) and the other four cells as schematics; the Python model is not
+built yet and the self-test logic has not been through the OpenROAD flow, so their rows
+are not measured. Each line names its run, all on 2026-12-25 except the self-test runs
+(2026-12-26). Every row not met stands on signoff/pending with its reason.
 The last whole sign-off run, `.ci/run` on a clean clone of commit 671d154 (about 1 hour
 50 minutes on 8 cores), ended SIGNOFF FAIL on one row outside signoff/pending:
 cmp_decisions gave two wrong decisions at ss_hot, because the 80 fF neutralising
@@ -64,6 +65,7 @@ extracted netlist) gives SIGNOFF PASS, 73,058 um2.
 | every biased device from the edge of its region | 102.3 mV at ss_hot (row 100 mV) | op at each corner |
 | noise at the comparator inputs, referred to A - B | 94 to 135 uV (row 40 uV, missed) | cmpnoise at each corner |
 | word at -20 dBm, bit errors | 8 at tt and 8 at ss_cold, every one read as a zero (row 0, missed; doc/notes/kw_det-strong-signal.md); 0 at the two hot crossings | `.ci/run` on commit d094108; make crossings |
+| self-test from EN rising, -10 dBm at TESTIN, kw_selftest in d_cosim | count 0 and ST_PASS at the four corners; smallest margin at the comparator inputs 3.40 mV (ff_cold), ST_DONE 16.4 to 19.1 us after EN (doc/notes/kw_rx-selftest-bench.md) | selftest at each corner on d30bc46 |
 | detector output at -58 dBm | 0.982 mV at ss_hot with the kick return, 0.986 mV before it (row 1.0 mV, missed), 7.66 mV at ss_cold before it | det --corner ss_hot, ss_cold |
 
 The crossings of the specification's ranges are in doc/crossings.md (`make crossings`),
@@ -106,7 +108,8 @@ spice/kw_board.spice and is used only by the benches.
 ## Use
 
 The project needs the `signoff` command, ngspice, xschem, Magic, KLayout with its Python
-module and the IHP SG13G2 kit under PDK_ROOT. signoff's verdict is its last line; only
+module, Verilator, Icarus Verilog (the release whose libvvp ngspice's d_cosim loads) and
+the IHP SG13G2 kit under PDK_ROOT. signoff's verdict is its last line; only
 SIGNOFF PASS is signed off. While figures stand on signoff/pending the verdict is
 SIGNOFF OPEN.
 

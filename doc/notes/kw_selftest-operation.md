@@ -64,4 +64,6 @@ The Icarus reset test (tb/kw_selftest_reset_tb.sv) starts with every input unkno
 | `make logic` | 0 | 0 |
 | `make logic` in a copy with tests/faults/selftest_prbs_tap.patch | 47 | 0 |
 
+benches/selftest.sp runs the RTL in the whole receiver on transistors through ngspice's d_cosim, from EN rising with the tester's tone at TESTIN, and reads the count off ST_ERR at each corner. Its runs, which confirm LATENCY_CLOCKS = 4 and the polarity of DOUT, are in doc/notes/kw_rx-selftest-bench.md.
+
 Synthesis with Yosys (`synth -top kw_selftest`, generic cells, not mapped to sg13g2_stdcell) gives 225 cells, 65 of them flip-flops. The OpenROAD flow has not been run on it.
