@@ -12,7 +12,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 CORE_LEAVES := kw_opamp kw_bias kw_det
 CELLS := kw_lna kw_core kw_bb kw_cmp kw_att
 
-.PHONY: all netlists test chain crossings patterns strong datasheet-plots clean layout layout-png logic flow
+.PHONY: all netlists test chain crossings patterns strong model selftest idle datasheet-plots clean layout layout-png logic flow cosim
 .SECONDARY:
 all: netlists
 
@@ -81,9 +81,21 @@ crossings: netlists
 patterns: netlists
 	sweeps/patterns.sh
 
+# outside CI, for its 120 minutes: the link model, the receiver in self-test and the
+# supply current with EN low, at the four corners (sweeps/long.toml)
+LONG_CORNERS := tt,ss_hot,ss_cold,ff_cold
+model: netlists
+	signoff sim sweeps/long.toml model --corner $(LONG_CORNERS) --samples 0 -j 4 --out build/model
+
+selftest: netlists cosim
+	signoff sim sweeps/long.toml selftest --corner $(LONG_CORNERS) --samples 0 -j 4 --out build/selftest
+
+idle: netlists
+	signoff sim sweeps/long.toml idle --corner $(LONG_CORNERS) --samples 0 -j 4 --out build/idle
+
 # the datasheet's plots from a whole sign-off run (values.csv) and the model's records
 DATASHEET_VALUES ?= build/signoff/kaowake/spec/values.csv
-DATASHEET_MODEL ?= build/signoff/kaowake/spec
+DATASHEET_MODEL ?= build/model
 datasheet-plots:
 	python3 -m kaowake.datasheet_plots --values $(DATASHEET_VALUES) --model $(DATASHEET_MODEL) --out doc/datasheet
 
@@ -121,6 +133,16 @@ logic: $(LOGIC)/kw_selftest_tb $(LOGIC)/kw_selftest_reset.vvp
 # slow and fast corners; prints setup_slack_ns, hold_slack_ns and route_violations
 flow:
 	flow/run.sh
+
+# kw_selftest for ngspice's d_cosim (simulation="ivlng"). The .vvp runs in the libvvp
+# installed beside ngspice's code models, so it must come from the same Icarus release.
+COSIM := build/cosim/kw_selftest_cosim.vvp
+
+cosim: $(COSIM)
+
+$(COSIM): tb/kw_selftest_cosim.sv $(LOGIC_RTL)
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -Wno-timescale -s kw_selftest_cosim -o $@ $^
 
 clean:
 	rm -rf build

@@ -39,7 +39,11 @@ signoff/pending with its reason, and the drawn core alone (`signoff run
 signoff/kw_core.toml`: DRC, LVS, extraction and the load error on the extracted netlist)
 gave SIGNOFF PASS, 73,058 um2. That commit had no link model and no self-test logic in
 sign-off. They came after it without changing a circuit, and their figures below come
-from their own runs; they have not yet been through a whole `.ci/run`.
+from their own runs. The self-test logic's bench and flow are in signoff/kaowake.toml and
+have not yet been through a whole `.ci/run`. The link model and the receiver's self-test
+bench take 25 and 45 minutes a corner and run outside CI, whose 120 minutes the whole
+sign-off run nearly fills, from sweeps/long.toml (`make model`, `make selftest`); their
+rows stand on signoff/pending with that reason.
 
 Figures of the CI run are from the netlists with kw_core as drawn and extracted
 (capacitance only) and the other four cells as schematics.
@@ -65,6 +69,7 @@ Figures of the CI run are from the netlists with kw_core as drawn and extracted
 | model against transistors, A - B at -50 dBm | 0.18 dB at tt (limit 1 dB) | model, the same runs |
 | comparator's own noise referred to A - B (estimate) | 7.8 to 13.1 uV | model, the same runs |
 | self-test logic | 0 failures and 0 unknown outputs; routed with 0 violations, setup slack 9.645 ns and hold slack 0.107 ns at slow and fast with 5% derate | `make logic`, `make flow` |
+| self-test from EN rising, -10 dBm at TESTIN, kw_selftest in d_cosim | count 0 and ST_PASS at the four corners; smallest margin at the comparator inputs 3.40 mV (ff_cold), ST_DONE 16.4 to 19.1 us after EN (doc/notes/kw_rx-selftest-bench.md) | selftest at each corner on d30bc46 |
 
 The model blames every missed word on the noise: the chain offset at 3 sigma with the
 noise frozen at the release brings the lowest trip point near zero, and the noise at each
@@ -109,7 +114,7 @@ spice/kw_board.spice and is used only by the benches.
 ## Use
 
 The project needs the `signoff` command, ngspice, xschem, Magic, KLayout with its Python
-module, Verilator, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts, Python with numpy,
+module, Verilator, Icarus Verilog (the release whose libvvp ngspice's d_cosim loads), OpenROAD with OpenROAD-flow-scripts, Python with numpy,
 scipy and pytest (matplotlib for the datasheet's plots), and the IHP SG13G2 kit under
 PDK_ROOT. signoff's verdict is its last line; only SIGNOFF PASS is signed off.
 While figures stand on signoff/pending the verdict is SIGNOFF OPEN.
@@ -120,7 +125,7 @@ Build the netlists, draw kw_core and extract it:
 
 Then sign off, which runs the unit tests, then `signoff run signoff/kw_core.toml` (the
 drawn core's DRC, LVS and load error) and `signoff run signoff/kaowake.toml` (the whole
-receiver with kw_core as extracted, the link model, the self-test logic and its flow):
+receiver with kw_core as extracted, the self-test logic and its flow):
 
     make test
 
@@ -128,4 +133,7 @@ Outside CI, `make chain` runs the chain once at the typical corner, `make crossi
 each block's shortest bench at the crossings of the specification's ranges into
 doc/crossings.md, `make patterns` runs the chain with the 1010 and 1100 patterns and four
 clock phases into doc/patterns.md, `make strong` runs the chain at -40, -30 and -20 dBm into
-doc/strong.md, and `make datasheet-plots` draws the datasheet's plots from a sign-off run.
+doc/strong.md, `make model`, `make selftest` and `make idle` run the link model, the
+receiver in self-test and the supply current with EN low at the four corners
+(sweeps/long.toml), and `make datasheet-plots` draws the datasheet's plots from a sign-off
+run and the model's runs.

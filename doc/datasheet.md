@@ -14,7 +14,8 @@ from the schematics (kw_lna, kw_bb, kw_cmp, kw_att) with kw_core as drawn and ex
 (capacitance only), or from the layout alone. "CI run" is `.ci/run` on a clean clone of
 commit acbde2b (2026-12-26, SIGNOFF OPEN); its circuits are the ones described here. The
 model figures come from `signoff sim signoff/kaowake.toml model --corner C` on commit
-af27654, whose circuits are the same. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V,
+af27654, whose circuits are the same; the bench has since moved to sweeps/long.toml
+(`make model`), outside CI, whose 120 minutes the whole sign-off run nearly fills. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V,
 85 C), ss_cold (1.08 V, -20 C) and ff_cold (1.32 V, -20 C), with the passives at wcs for
 slow and bcs for fast MOS.
 

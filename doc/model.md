@@ -2,7 +2,8 @@
 
 The model turns the block figures at one corner into the two rates that the specification
 asks for: missed wakes per 16-bit word at -58 dBm and false wakes per word with no signal.
-It lives in kaowake/model.py, and the bench `model` (kaowake/model_bench.py) makes its own
+It lives in kaowake/model.py, and the bench `model` (kaowake/model_bench.py, configured in
+sweeps/long.toml and run by `make model`, outside CI for its time) makes its own
 block runs at the corner through signoff's header and netlist, with kw_core extracted and
 the other cells as schematics, then prints the figures. Each run of the bench also leaves
 model.json in its folder, from which the datasheet's plots are drawn.
@@ -84,3 +85,20 @@ false_wake_log10.
 | noise_uv, comparator_noise_uv, mixed_noise_uv | the three noise terms at A - B, the last at -58 dBm |
 | isi_pct | the largest share of a one at another bit's decision |
 | miss_rate_noise_budget, false_wake_noise_budget | both rates with sigma_bb and sigma_frozen at their 40 uV budgets, which shows what a miss is owed to |
+
+## Results
+
+Runs of the bench at each corner on af27654 (kw_core extracted, the other cells as
+schematics), about 25 minutes a corner on two cores:
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| miss_rate (limit 1e-3) | 0.76 | 0.37 | 0.99 | 0.94 |
+| miss_rate_noise_budget | 2.6e-9 | 5.2e-11 | 1.3e-10 | 3.9e-8 |
+| false_wake (limit 2.2e-9) | 3.8e-7 | 1.2e-10 | 1.3e-5 | 1.2e-5 |
+| agreement_db (limit 1 dB at tt) | 0.18 | 0.12 | 3.35 | 2.21 |
+| det58_mv, model and transistors | 2.396, 2.390 | 0.982, 0.982 | 7.655, 7.652 | 5.318, 5.289 |
+| trip_mv | 0.420 | 0.461 | 0.414 | 0.389 |
+| offset_mean_mv, offset_3sigma_mv | -0.014, 0.321 | -0.015, 0.303 | -0.018, 0.419 | -0.018, 0.348 |
+| noise_uv, comparator_noise_uv, mixed_noise_uv | 99.0, 9.8, 32.0 | 92.0, 13.1, 13.2 | 134.7, 8.6, 100.3 | 108.8, 7.8, 71.4 |
+| isi_pct | 0.14 | 0.10 | 0.12 | 0.20 |
