@@ -138,6 +138,7 @@ frozen noise at their 40 uV budgets the model meets 1e-3 from -59.0 dBm at ss_ho
 | kw_selftest setup and hold slack, slow and fast, 5% derate | 0 ns or more | 9.645 ns and 0.107 ns | `make flow` |
 | detailed routing violations | 0 | 0 | `make flow` |
 | self-checking bench failures, unknown outputs after reset | 0 and 0 | 0 and 0 | `make logic` |
+| self-test in the receiver: error count, ST_PASS | 0, 1 at every corner | 0, 1 at the four corners | selftest bench on d30bc46 (`make selftest`), extracted core |
 
 ## Curves
 
@@ -173,4 +174,8 @@ kw_selftest raises TEST, waits until ZERO has fallen and 0.75 us more, and sends
 16-bit PRBS word (0x44E2) on ATT_ON at 2 Mb/s. The tone reaches ANT about 40 dB down, near
 -50 dBm. DOUT is compared with each bit four clocks after ATT_ON took it, the error count
 leaves serially on ST_ERR (a start bit and 5 bits, MSB first, 4 clocks each), and ST_DONE
-rises, with ST_PASS when no bit disagreed. The whole test lasts about 20 us from EN.
+rises, with ST_PASS when no bit disagreed. In the receiver on transistors, with the RTL
+of kw_selftest in ngspice's d_cosim, the count is 0 with ST_PASS at the four corners, and
+ST_DONE rises 16.4 us (ff_cold) to 19.1 us (ss_hot, ss_cold) after EN; the smallest
+decision margin at the comparator is 3.40 mV (ff_cold) (selftest bench, `signoff sim` at
+each corner on d30bc46, extracted core; now `make selftest`).
