@@ -49,11 +49,24 @@ def crossings(logdir):
     return lines
 
 
-def patterns(folder):
-    """One line a run folder that signoff sim left under spec/chain, read from its post.log."""
+def chain_runs(folder):
     runs = sorted(pathlib.Path(folder, "spec", "chain").glob("*"))
     if not runs:
         sys.exit(f"no chain runs in {folder}/spec/chain")
+    return runs
+
+
+def post_figures(run):
+    """The figures that the chain's post script printed, empty when it did not finish."""
+    post = run / "post.log"
+    if not post.is_file():
+        return {}
+    return dict(line.split(" = ") for line in post.read_text().splitlines() if " = " in line)
+
+
+def patterns(folder):
+    """One line a run folder that signoff sim left under spec/chain, read from its post.log."""
+    runs = chain_runs(folder)
     lines = ["# Chain patterns", "",
              "The chain deck with the 1010 and 1100 patterns in place of the word, at ss_cold and ff_cold, with",
              "the clock's first edge stepped by 31 ns over its period, with kw_core extracted (capacitance",
@@ -71,10 +84,7 @@ def patterns(folder):
         params = dict(zip(words[0::2], words[1::2]))
         word = params.get("word", "?")
         word = str(int(float(word))) if re.fullmatch(r"[0-9.]+", word) else word
-        post = run / "post.log"
-        figures = {}
-        if post.is_file():
-            figures = dict(line.split(" = ") for line in post.read_text().splitlines() if " = " in line)
+        figures = post_figures(run)
         if "bit_errors" in figures and params.get("pdbm", "-50") == "-50":
             done += 1
         errors = figures.get("bit_errors", "stopped before the end, no figure")
@@ -87,9 +97,7 @@ def patterns(folder):
 
 def strong(folder):
     """One line a chain run at a raised RF level, read from its post.log."""
-    runs = sorted(pathlib.Path(folder, "spec", "chain").glob("*"))
-    if not runs:
-        sys.exit(f"no chain runs in {folder}/spec/chain")
+    runs = chain_runs(folder)
     lines = ["# Strong signals", "",
              "The chain deck (the word 0xB2C6 after two zeros, the clock at its worst phase) at -40, -30 and",
              "-20 dBm at the four corners, with kw_core extracted (capacitance only) and the other cells'",
@@ -99,10 +107,7 @@ def strong(folder):
     for run in runs:
         corner, _, rest = run.name.partition("_pdbm_")
         level = rest.split("_")[0] or "?"
-        post = run / "post.log"
-        figures = {}
-        if post.is_file():
-            figures = dict(line.split(" = ") for line in post.read_text().splitlines() if " = " in line)
+        figures = post_figures(run)
         errors = figures.get("bit_errors", "stopped before the end, no figure")
         lines.append(f"| {corner} | {level} | {errors} | {figures.get('margin_mv', '')} |")
     return lines
