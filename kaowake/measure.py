@@ -95,6 +95,11 @@ def rising_crossings(time, values, level):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def falling_crossings(time, values, level):
+    """Instants where the waveform falls through level, interpolated between samples."""
+    return rising_crossings(time, -values, -level)
+
+
 def envelope_bits(time, envelope, count, start, bit_period):
     """Bits on air, read from the OOK envelope (0 to 1) at the middle of each bit."""
     middles = start + (np.arange(count) + 0.5) * bit_period

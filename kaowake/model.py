@@ -6,6 +6,8 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.special import log_ndtr
 
+from kaowake import measure
+
 BOLTZMANN = 1.380649e-23
 REFERENCE_KELVIN = 290.0
 SOURCE_OHM = 50.0
@@ -43,7 +45,7 @@ class Blocks:
 
 def word_bits(word=WAKE_WORD, bits=WORD_BITS):
     """The word's bits in the order they are sent, most significant first."""
-    return [(word >> (bits - 1 - index)) & 1 for index in range(bits)]
+    return measure.word_bits(word, bits, lead_zeros=0)
 
 
 def emf_amplitude(power_dbm):

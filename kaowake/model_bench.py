@@ -149,7 +149,7 @@ def blocks_from_runs(runs):
     _, nf, _ = runs["nf"]
     _, bbtrip, _ = runs["bbtrip"]
     _, noise, _ = runs["cmpnoise"]
-    own_folder, own, own_log = runs["cmpown"]
+    _, own, own_log = runs["cmpown"]
     step_folder, _, _ = runs["step"]
 
     weak_rf = [1e-3 * levels[f"rf{-level}_mv"] for level in WEAK_LEVELS_DBM]

@@ -23,10 +23,6 @@ DECISION_CLOCK = 3
 COLUMNS = ("time", "att_on", "cmpp", "cmpn", "clk", "zero", "st_err", "st_done", "st_pass")
 
 
-def falling_crossings(time, values, level):
-    return measure.rising_crossings(time, -values, -level)
-
-
 def clock_before(edges, instant):
     """Index of the last clock edge at or before instant."""
     index = int(np.searchsorted(edges, instant, side="right")) - 1
@@ -70,12 +66,12 @@ def figures(columns, vdd):
     bit_clocks = first + CLOCKS_PER_BIT * np.arange(WORD_BITS)
     sent = measure.sample(time, columns["att_on"], edges[bit_clocks + CLOCKS_PER_BIT // 2]) > level
     bits = [int(bit) for bit in sent]
-    if bits != [(WORD >> (WORD_BITS - 1 - index)) & 1 for index in range(WORD_BITS)]:
+    if bits != measure.word_bits(WORD, WORD_BITS, lead_zeros=0):
         raise measure.MeasureError("ATT_ON did not carry the PRBS word before the frame")
     difference = columns["cmpp"] - columns["cmpn"]
     margin = measure.decision_margin(time, difference, bits, edges[bit_clocks + DECISION_CLOCK])
 
-    zero_falls = falling_crossings(time, columns["zero"], level)
+    zero_falls = measure.falling_crossings(time, columns["zero"], level)
     zero_falls = zero_falls[zero_falls > EN_RISE]
     if zero_falls.size == 0:
         raise measure.MeasureError("ZERO never falls")

@@ -19,7 +19,7 @@ BANDS = {"vg": 1e-3, "det": 0.1e-3, "cmp": 0.5e-3}
 
 def zero_fall(time, zero, vdd):
     """First instant after EN rises at which ZERO falls through half the supply."""
-    falls = measure.rising_crossings(time, -zero, -vdd / 2)
+    falls = measure.falling_crossings(time, zero, vdd / 2)
     falls = falls[falls > EN_RISE]
     if falls.size == 0:
         raise measure.MeasureError("ZERO never falls")

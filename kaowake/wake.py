@@ -19,17 +19,13 @@ DOUT_SETTLE = 60e-9
 ONE_GUARD = 50e-9
 
 
-def falling_crossings(time, values, level):
-    return measure.rising_crossings(time, -values, -level)
-
-
 def figures(columns, vdd):
     time = columns["time"]
     envelope = columns["env"]
     if np.any((envelope < -0.01) | (envelope > 1.01)):
         raise measure.MeasureError("the envelope leaves 0 and 1, so the deck's word is not the sent one")
 
-    falls = falling_crossings(time, columns["zero"], vdd / 2)
+    falls = measure.falling_crossings(time, columns["zero"], vdd / 2)
     falls = falls[falls > EN_RISE]
     if falls.size == 0:
         raise measure.MeasureError("ZERO never falls")
@@ -37,7 +33,7 @@ def figures(columns, vdd):
     around = measure.sample(time, envelope, [zero_fall - ONE_GUARD, zero_fall, zero_fall + ONE_GUARD])
 
     # word boundaries are where the bit's place wraps from 15 to 0
-    starts = falling_crossings(time, columns["pos"], WORD_BITS / 2)
+    starts = measure.falling_crossings(time, columns["pos"], WORD_BITS / 2)
     starts = starts[starts >= EN_RISE + LISTEN]
     if starts.size == 0 or starts[0] + WORD_BITS * BIT_PERIOD > time[-1]:
         raise measure.MeasureError("no whole word after the listening delay")
