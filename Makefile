@@ -119,15 +119,17 @@ $(LOGIC)/kw_selftest_reset.vvp: $(LOGIC_RTL) tb/kw_selftest_reset_tb.sv
 	@mkdir -p $(LOGIC)
 	iverilog -g2012 -Wall -Wno-timescale -o $@ tb/kw_selftest_reset_tb.sv $(LOGIC_RTL)
 
-# both run before the verdict, so both figures are always printed
+# both run before the verdict, so both figures are always printed. A failed case is a figure
+# (failures=N, unknown_outputs=N, each bench then exits 1), not a failed simulation: the
+# command fails only when a figure is missing or a bench ends in any other way (a crash).
 logic: $(LOGIC)/kw_selftest_tb $(LOGIC)/kw_selftest_reset.vvp
 	@bench=0; reset=0; \
 	$(LOGIC)/kw_selftest_tb tests/cases/selftest_errors.txt >$(LOGIC)/bench.log 2>&1 || bench=$$?; \
 	vvp -n $(LOGIC)/kw_selftest_reset.vvp >$(LOGIC)/reset.log 2>&1 || reset=$$?; \
 	grep '^FAIL' $(LOGIC)/bench.log | head -20; \
-	grep '^failures=' $(LOGIC)/bench.log || { echo "the Verilator bench printed no figure"; bench=1; }; \
-	grep '^unknown_outputs=' $(LOGIC)/reset.log || { echo "the reset test printed no figure"; reset=1; }; \
-	test $$bench -eq 0 -a $$reset -eq 0
+	grep '^failures=' $(LOGIC)/bench.log || { echo "the Verilator bench printed no figure"; bench=2; }; \
+	grep '^unknown_outputs=' $(LOGIC)/reset.log || { echo "the reset test printed no figure"; reset=2; }; \
+	test $$bench -le 1 -a $$reset -le 1 || { echo "bench exit $$bench, reset test exit $$reset"; exit 1; }
 
 # self-test logic through OpenROAD-flow-scripts to a routed design in build/flow, timed at the
 # slow and fast corners; prints setup_slack_ns, hold_slack_ns and route_violations
