@@ -81,11 +81,13 @@ crossings: netlists
 patterns: netlists
 	sweeps/patterns.sh
 
-# outside CI, for its 120 minutes: the link model, the receiver in self-test and the
-# supply current with EN low, at the four corners (sweeps/long.toml)
+# the link model alone at the four corners (the whole sign-off run makes it too)
 LONG_CORNERS := tt,ss_hot,ss_cold,ff_cold
 model: netlists
-	signoff sim sweeps/long.toml model --corner $(LONG_CORNERS) --samples 0 -j 4 --out build/model
+	signoff sim signoff/kaowake.toml model --corner $(LONG_CORNERS) --samples 0 -j 4 --out build/model
+
+# outside CI, for its 120 minutes: the receiver in self-test and the supply current with EN
+# low, at the four corners (sweeps/long.toml)
 
 selftest: netlists cosim
 	signoff sim sweeps/long.toml selftest --corner $(LONG_CORNERS) --samples 0 -j 4 --out build/selftest
@@ -93,9 +95,9 @@ selftest: netlists cosim
 idle: netlists
 	signoff sim sweeps/long.toml idle --corner $(LONG_CORNERS) --samples 0 -j 4 --out build/idle
 
-# the datasheet's plots from a whole sign-off run (values.csv) and the model's records
+# the datasheet's plots from a whole sign-off run: its values.csv and the model's records
 DATASHEET_VALUES ?= build/signoff/kaowake/spec/values.csv
-DATASHEET_MODEL ?= build/model
+DATASHEET_MODEL ?= build/signoff/kaowake/spec
 datasheet-plots:
 	python3 -m kaowake.datasheet_plots --values $(DATASHEET_VALUES) --model $(DATASHEET_MODEL) --out doc/datasheet
 

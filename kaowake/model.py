@@ -1,5 +1,6 @@
 """Link model of kaowake: missed and false wakes per word from the block figures at one corner."""
 
+import dataclasses
 import math
 from dataclasses import dataclass
 
@@ -193,6 +194,30 @@ def sensitivity_dbm(blocks, target=1e-3, low=-80.0, high=-20.0):
         else:
             high = middle
     return high
+
+
+def noise_for_miss_rate(blocks, power_dbm, target=1e-3, high=1e-3):
+    """The largest noise at A - B, from 1 kHz and frozen alike, that keeps missed wakes at or
+    under target (bisection); zero when the offset alone, with 1 nV of noise, misses more.
+
+    The noise budgets of the architecture set both at 40 uV; this says which figure the
+    chain would need in their place.
+    """
+    def missed(volts):
+        return miss_rate(dataclasses.replace(blocks, noise=volts, frozen=volts), power_dbm) > target
+
+    low = 1e-9
+    if missed(low):
+        return 0.0
+    if not missed(high):
+        return high
+    for _ in range(60):
+        middle = (low + high) / 2
+        if missed(middle):
+            high = middle
+        else:
+            low = middle
+    return low
 
 
 def agreement_db(blocks, power_dbm, transistor_output):

@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 # Fixed seeds 1 to OFFSET_SAMPLES draw the chain offset's mismatch samples.
 OFFSET_SAMPLES = 8
-WORKERS = 2
+WORKERS = 4
 
 WEAK_LEVELS_DBM = (-64, -61, -58)
 CHECK_LEVEL_DBM = -50
@@ -208,6 +208,7 @@ def figures(blocks, transistors_50dbm, transistors_58dbm):
     budget = dataclasses.replace(blocks, noise=NOISE_BUDGET, frozen=NOISE_BUDGET)
     results["miss_rate_noise_budget"] = model.miss_rate(budget, -58)
     results["false_wake_noise_budget"] = model.false_wake(budget)
+    results["noise_for_target_uv"] = 1e6 * model.noise_for_miss_rate(blocks, -58)
 
     # no level up to -20 dBm reaches the target when the offset alone sinks a bit
     sensitivity = model.sensitivity_dbm(blocks)

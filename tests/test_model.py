@@ -147,6 +147,21 @@ def test_sensitivity_meets_its_target():
     assert model.miss_rate(blocks, level - 0.01) > 1e-3
 
 
+def test_noise_for_the_target_by_hand():
+    # with the frozen noise v and the noise v, the trip 3 v up leaves each of the eight ones
+    # (0.5 mV - 3 v) / v sigma over it and the zeros 6 sigma further under it, out of reach;
+    # eight such ones miss 1e-3 of the words
+    from scipy.special import ndtri
+
+    tail = 1 - (1 - 1e-3) ** (1 / 8)
+    hand = 0.5e-3 / (-ndtri(tail) + 3)
+    assert model.noise_for_miss_rate(plain_blocks(), -58) == pytest.approx(hand, rel=1e-6)
+
+
+def test_no_noise_meets_the_target_when_the_offset_misses_alone():
+    assert model.noise_for_miss_rate(plain_blocks(offset_sigma=0.2e-3), -58) == 0.0
+
+
 def test_detector_curve_fit_known_answer():
     amplitudes = [0.009, 0.013, 0.018, 0.024]
     outputs = [2.0 * a**2 + 300.0 * a**4 for a in amplitudes]
