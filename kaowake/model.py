@@ -220,6 +220,18 @@ def noise_for_miss_rate(blocks, power_dbm, target=1e-3, high=1e-3):
     return low
 
 
+def best_trip(blocks, power_dbm, points=400):
+    """The trip point, set by the host through ITH, that misses the fewest words, and that rate.
+
+    A grid from zero to the steady A - B of a one; the rate is smooth in the trip, so the
+    grid's spacing (a 400th of the one's level) bounds the error in the trip.
+    """
+    trips = np.linspace(0.0, detector_output(blocks, power_dbm), points + 1)[1:]
+    rates = [miss_rate(dataclasses.replace(blocks, trip=float(trip)), power_dbm) for trip in trips]
+    best = int(np.argmin(rates))
+    return float(trips[best]), float(rates[best])
+
+
 def agreement_db(blocks, power_dbm, transistor_output):
     """Model's A - B against the transistors' at the same level, in dB, as a magnitude."""
     if transistor_output <= 0:

@@ -210,6 +210,11 @@ def figures(blocks, transistors_50dbm, transistors_58dbm):
     results["false_wake_noise_budget"] = model.false_wake(budget)
     results["noise_for_target_uv"] = 1e6 * model.noise_for_miss_rate(blocks, -58)
 
+    # the threshold is the host's (ITH): the best that any trip point could do
+    trip, rate = model.best_trip(blocks, -58)
+    results["best_trip_mv"] = 1e3 * trip
+    results["miss_rate_best_trip"] = rate
+
     # no level up to -20 dBm reaches the target when the offset alone sinks a bit
     sensitivity = model.sensitivity_dbm(blocks)
     if math.isfinite(sensitivity):

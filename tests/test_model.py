@@ -162,6 +162,23 @@ def test_no_noise_meets_the_target_when_the_offset_misses_alone():
     assert model.noise_for_miss_rate(plain_blocks(offset_sigma=0.2e-3), -58) == 0.0
 
 
+def test_best_trip_lies_midway_with_no_offset():
+    # ones at 1 mV and zeros at 0 with the same noise: the middle is best, and there the
+    # ones and zeros each stand 0.5 mV from it, as in the plain chain
+    trip, rate = model.best_trip(plain_blocks(), -58)
+    assert trip == pytest.approx(0.5e-3, abs=2.5e-6)
+    assert rate == pytest.approx(model.miss_rate(plain_blocks(), -58), rel=1e-3)
+
+
+def test_best_trip_moves_down_when_the_ones_are_noisier():
+    # the carrier mixes RF noise down onto the ones only, so their noise is the larger and
+    # the best trip moves away from them, towards the zeros
+    blocks = plain_blocks(noise_bandwidth_hz=1e9)
+    trip, rate = model.best_trip(blocks, -58)
+    assert trip < 0.49e-3
+    assert rate < model.miss_rate(blocks, -58)
+
+
 def test_detector_curve_fit_known_answer():
     amplitudes = [0.009, 0.013, 0.018, 0.024]
     outputs = [2.0 * a**2 + 300.0 * a**4 for a in amplitudes]

@@ -39,11 +39,10 @@ signoff/pending with its reason, and the drawn core alone (`signoff run
 signoff/kw_core.toml`: DRC, LVS, extraction and the load error on the extracted netlist)
 gave SIGNOFF PASS, 73,058 um2. That commit had no link model and no self-test logic in
 sign-off. They came after it without changing a circuit, and their figures below come
-from their own runs. The self-test logic's bench and flow are in signoff/kaowake.toml and
-have not yet been through a whole `.ci/run`. The link model and the receiver's self-test
-bench take 25 and 45 minutes a corner and run outside CI, whose 120 minutes the whole
-sign-off run nearly fills, from sweeps/long.toml (`make model`, `make selftest`); their
-rows stand on signoff/pending with that reason.
+from their own runs. The self-test logic's bench and flow and the link model are in
+signoff/kaowake.toml, so the whole run makes them. The receiver's self-test bench takes
+40 to 49 minutes a corner and runs outside CI, whose 120 minutes the whole sign-off run
+nearly fills, from sweeps/long.toml (`make selftest`); its pending row says so.
 
 Figures of the CI run are from the netlists with kw_core as drawn and extracted
 (capacitance only) and the other four cells as schematics.
@@ -64,7 +63,7 @@ Figures of the CI run are from the netlists with kw_core as drawn and extracted
 | detector output at -58 dBm | 0.982 mV at ss_hot (row 1.0 mV, missed), 2.39 to 7.65 mV at the others | CI run |
 | noise at the comparator inputs referred to A - B, and frozen at the release | 92 to 135 uV and 94 to 137 uV (rows 40 uV, missed) | CI run |
 | word at -20 dBm | 8 bit errors at tt and ss_cold (row 0, missed) | CI run |
-| missed wakes per word at -58 dBm | 0.37 (ss_hot) to 0.99 (ss_cold) against 1e-3, missed; 3.9e-8 or less with the noise at its 40 uV budget | model, `signoff sim signoff/kaowake.toml model` at each corner on af27654 |
+| missed wakes per word at -58 dBm | 0.37 (ss_hot) to 0.99 (ss_cold) against 1e-3, missed; 3.9e-8 or less with the noise at its 40 uV budget | model, `signoff sim signoff/kaowake.toml model` at each corner on 7f2d97f |
 | false wakes per word, no signal | 1.2e-10 at ss_hot, 3.8e-7 to 1.3e-5 at the others, against 2.2e-9 | model, the same runs |
 | model against transistors, A - B at -50 dBm | 0.18 dB at tt (limit 1 dB) | model, the same runs |
 | comparator's own noise referred to A - B (estimate) | 7.8 to 13.1 uV | model, the same runs |
@@ -73,7 +72,8 @@ Figures of the CI run are from the netlists with kw_core as drawn and extracted
 
 The model blames every missed word on the noise: the chain offset at 3 sigma with the
 noise frozen at the release brings the lowest trip point near zero, and the noise at each
-decision is 92 to 135 uV, so the zeros err (doc/model.md). The crossings of the
+decision is 92 to 135 uV, so the zeros err (doc/model.md). It would need 55 to 62 uV, and
+no setting of ITH makes up for the noise at ss_hot (doc/notes/model-miss-rate.md). The crossings of the
 specification's ranges are in doc/crossings.md (`make crossings`), the 1010 and 1100
 patterns in doc/patterns.md (`make patterns`), and the chain at raised levels in
 doc/strong.md (`make strong`). One chain run (10.1 us of simulated time) takes about 26
@@ -133,7 +133,7 @@ Outside CI, `make chain` runs the chain once at the typical corner, `make crossi
 each block's shortest bench at the crossings of the specification's ranges into
 doc/crossings.md, `make patterns` runs the chain with the 1010 and 1100 patterns and four
 clock phases into doc/patterns.md, `make strong` runs the chain at -40, -30 and -20 dBm into
-doc/strong.md, `make model`, `make selftest` and `make idle` run the link model, the
-receiver in self-test and the supply current with EN low at the four corners
-(sweeps/long.toml), and `make datasheet-plots` draws the datasheet's plots from a sign-off
-run and the model's runs.
+doc/strong.md, `make selftest` and `make idle` run the receiver in self-test and the
+supply current with EN low at the four corners (sweeps/long.toml), `make model` runs the
+link model alone, and `make datasheet-plots` draws the datasheet's plots from a whole
+sign-off run.

@@ -14,8 +14,8 @@ from the schematics (kw_lna, kw_bb, kw_cmp, kw_att) with kw_core as drawn and ex
 (capacitance only), or from the layout alone. "CI run" is `.ci/run` on a clean clone of
 commit acbde2b (2026-12-26, SIGNOFF OPEN); its circuits are the ones described here. The
 model figures come from `signoff sim signoff/kaowake.toml model --corner C` on commit
-af27654, whose circuits are the same; the bench has since moved to sweeps/long.toml
-(`make model`), outside CI, whose 120 minutes the whole sign-off run nearly fills. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V,
+7f2d97f, whose circuits are the same, and the model's curves from the same bench on
+af27654. The whole sign-off run makes the model at every corner from 7f2d97f on. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V,
 85 C), ss_cold (1.08 V, -20 C) and ff_cold (1.32 V, -20 C), with the passives at wcs for
 slow and bcs for fast MOS.
 
@@ -78,8 +78,9 @@ reason.
 | the same with the noise and frozen noise at their 40 uV budgets | | 3.9e-8 (ff_cold) or less | model |
 | false wakes per word, no signal | 2.2e-9 or less | 1.3e-5 (ss_cold), 1.2e-5 (ff_cold), 3.8e-7 (tt): missed; 1.2e-10 (ss_hot) | model |
 | missed wakes per word, -64 dBm (stretch) | 1e-3 or less | 1.0 at tt and ss_hot, 0.998 at ss_cold, 0.979 at ff_cold | model |
-| level for 1e-3 missed wakes per word | | -39.4 dBm (ss_hot), -43.3 (tt), -44.9 (ss_cold), -46.5 (ff_cold) | model |
-| model against transistors, A - B at -50 dBm | 1 dB or less at tt | 0.18 dB at tt (0.12 at ss_hot, 2.2 at ff_cold, 3.3 at ss_cold) | model and extracted |
+| level for 1e-3 missed wakes per word | | -39.3 dBm (ss_hot), -43.3 (tt), -44.9 (ss_cold), -46.5 (ff_cold) | model |
+| noise at A - B that would give 1e-3 missed wakes, -58 dBm | | 55.1 (ff_cold) to 62.0 uV (ss_hot) | model |
+| model against transistors, A - B at -50 dBm | 1 dB or less at tt | 0.18 dB at tt (0.11 at ss_hot, 2.2 at ff_cold, 3.3 at ss_cold) | model and extracted |
 | intersymbol interference, largest share of a one at another decision | 1% or less | 0.10% (ss_hot) to 0.20% (ff_cold) | model |
 
 Every missed word at -58 dBm comes from the zeros. The chain offset at 3 sigma together
@@ -90,6 +91,9 @@ depend on the level, and only the coupling's undershoot after each one, which gr
 the level, pushes the zeros away from the trip at strong signals. With the noise and the
 frozen noise at their 40 uV budgets the model meets 1e-3 from -59.0 dBm at ss_hot,
 -63.0 dBm at tt, -66.4 dBm at ff_cold and -67.9 dBm at ss_cold (dashed curves below).
+A higher ITH would help tt and the cold corners, whose ones stand far above the trip, but
+ITH is one setting for every corner and ss_hot bounds it. There the best trip point,
+0.50 mV at A - B, still misses 0.17 of the words (doc/notes/model-miss-rate.md).
 
 ### Receiver on transistors (CI run, extracted core)
 

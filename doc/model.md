@@ -3,9 +3,10 @@
 The model turns the block figures at one corner into the two rates that the specification
 asks for: missed wakes per 16-bit word at -58 dBm and false wakes per word with no signal.
 It lives in kaowake/model.py, and the bench `model` (kaowake/model_bench.py, configured in
-sweeps/long.toml and run by `make model`, outside CI for its time) makes its own
-block runs at the corner through signoff's header and netlist, with kw_core extracted and
-the other cells as schematics, then prints the figures. Each run of the bench also leaves
+signoff/kaowake.toml, so the whole sign-off run makes it at every corner; `make model` runs
+it alone) makes its own block runs at the corner through signoff's header and netlist,
+four ngspice runs at a time with one thread each, with kw_core extracted and the other
+cells as schematics, then prints the figures. Each run of the bench also leaves
 model.json in its folder, from which the datasheet's plots are drawn.
 
 ## Block runs
@@ -13,7 +14,7 @@ model.json in its folder, from which the datasheet's plots are drawn.
 | Parameter | Run | Deck |
 |---|---|---|
 | RF gain from the antenna's EMF/2 to the detector input, NF | .ac and .noise at 400 MHz, match and preamp into the detector | benches/nf.sp |
-| detector curve A - B against RF amplitude | one transient with -64, -61, -58 and -50 dBm for 1.5 us each | benches/model/levels.sp |
+| detector curve A - B against RF amplitude | one transient with -64, -61, -58 and -50 dBm for 0.6 us each, A - B read over the last 0.3 us of each | benches/model/levels.sp |
 | trip point at A - B, baseband gain and pole | .op and .ac of kw_bb with the comparator as its load | benches/bbtrip.sp |
 | noise at A - B from 1 kHz, and the noise frozen when ZERO falls | .noise of the receiver, quiet antenna | benches/cmpnoise.sp |
 | comparator noise | .noise of kw_cmp's preamp with the latch in reset, its own devices' shares | benches/model/cmpown.sp |
@@ -85,20 +86,36 @@ false_wake_log10.
 | noise_uv, comparator_noise_uv, mixed_noise_uv | the three noise terms at A - B, the last at -58 dBm |
 | isi_pct | the largest share of a one at another bit's decision |
 | miss_rate_noise_budget, false_wake_noise_budget | both rates with sigma_bb and sigma_frozen at their 40 uV budgets, which shows what a miss is owed to |
+| noise_for_target_uv | the largest noise at A - B, from 1 kHz and frozen alike, at which missed wakes stay at 1e-3 (0 when the offset alone misses more) |
+| best_trip_mv, miss_rate_best_trip | the trip point, which the host sets with ITH, that misses the fewest words at -58 dBm, and that rate |
 
 ## Results
 
-Runs of the bench at each corner on af27654 (kw_core extracted, the other cells as
-schematics), about 25 minutes a corner on two cores:
+Runs of the bench at each corner on 7f2d97f (kw_core extracted, the other cells as
+schematics), 14 to 15 minutes a corner with the four corners and one other ngspice run
+sharing 8 cores, 23 to 25 core-minutes each:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | miss_rate (limit 1e-3) | 0.76 | 0.37 | 0.99 | 0.94 |
 | miss_rate_noise_budget | 2.6e-9 | 5.2e-11 | 1.3e-10 | 3.9e-8 |
+| noise_for_target_uv | 57.5 | 62.0 | 60.8 | 55.1 |
 | false_wake (limit 2.2e-9) | 3.8e-7 | 1.2e-10 | 1.3e-5 | 1.2e-5 |
-| agreement_db (limit 1 dB at tt) | 0.18 | 0.12 | 3.35 | 2.21 |
-| det58_mv, model and transistors | 2.396, 2.390 | 0.982, 0.982 | 7.655, 7.652 | 5.318, 5.289 |
-| trip_mv | 0.420 | 0.461 | 0.414 | 0.389 |
+| agreement_db (limit 1 dB at tt) | 0.18 | 0.11 | 3.34 | 2.21 |
+| det58_mv, model and transistors | 2.396, 2.390 | 0.983, 0.982 | 7.656, 7.653 | 5.318, 5.289 |
+| trip_mv | 0.420 | 0.461 | 0.414 | 0.390 |
 | offset_mean_mv, offset_3sigma_mv | -0.014, 0.321 | -0.015, 0.303 | -0.018, 0.419 | -0.018, 0.348 |
 | noise_uv, comparator_noise_uv, mixed_noise_uv | 99.0, 9.8, 32.0 | 92.0, 13.1, 13.2 | 134.7, 8.6, 100.3 | 108.8, 7.8, 71.4 |
 | isi_pct | 0.14 | 0.10 | 0.12 | 0.20 |
+| sensitivity_dbm | -43.3 | -39.3 | -44.9 | -46.5 |
+
+best_trip_mv and miss_rate_best_trip came into the bench after these runs. From the same
+runs' model.json, model.best_trip gives 1.17 mV (5e-17) at tt, 0.50 mV (0.17) at ss_hot,
+3.45 mV (1e-109) at ss_cold and 2.43 mV (4e-81) at ff_cold. The host's ITH is the same at
+every corner and ss_hot bounds it, so no choice of it meets the row
+(doc/notes/model-miss-rate.md).
+
+The model agrees with the transistors within 0.2 dB at tt and ss_hot. At the cold corners
+the transistors' A - B at -50 dBm falls short of the curve fitted at the weak levels
+(48.5 mV against 71.2 mV at ss_cold), so the curve overshoots there. The specification
+asks for agreement at tt only.
