@@ -80,12 +80,12 @@ C {lab_pin.sym} 1020 220 0 1 {name=l30 lab=VSS}
 T {two stacked diodes make VCAS = 2 Vgs, which follows the Vgs
 of MCAS over process and temperature and moves little with VDD.
 Sized so that MCS and MCAS both keep 0.1 V over Vdsat} 1120 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 380 0 0 {name=MCB1 l=0.5u w=2.35u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 380 0 0 {name=MCB1 l=0.5u w=2.05u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 350 0 1 {name=l31 lab=CBM}
 C {lab_pin.sym} 980 380 0 0 {name=l32 lab=CBM}
 C {lab_pin.sym} 1020 410 0 1 {name=l33 lab=VSS}
 C {lab_pin.sym} 1020 380 0 1 {name=l34 lab=VSS}
-T {lower diode, a little narrower than MCB2 to split the headroom evenly at ss_hot} 1120 360 0 0 0.2 0.2 {}
+T {lower diode, narrower than MCB2 to split the headroom evenly at ss_hot and at ss MOS with bcs passives} 1120 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 540 0 0 {name=CCAS model=cap_cmim w=52e-6 l=52e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 510 0 1 {name=l35 lab=VCAS}
 C {lab_pin.sym} 1000 570 0 1 {name=l36 lab=VSS}

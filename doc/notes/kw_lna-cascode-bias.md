@@ -12,3 +12,12 @@ edge of saturation. The headroom left to MCS and MCAS together is only about
 200 mV at ss_hot, so we took RL down by 4% (about 540 ohm) and made MCB1
 slightly narrower than MCB2 to share it. Both are now above 100 mV at every
 corner; the gain at ss_hot dropped from 13.26 to 13.22 dB.
+
+At the crossing of ss MOS with bcs passives (85 C, 1.08 V) MCS sat 98.0 mV from the
+edge and MCAS 114.7 mV, so MCB1 went from 2.35 to 2.05 um, which lifts VCAS by about
+6 mV. The op bench now gives MCS 103.9 and MCAS 104.8 mV there, and 108.3 and 109.6 mV at
+ss_hot, where MCS had 102.3 mV (runs `op` at the four corners and the four crossings,
+sweeps/crossings.toml, extracted core, 2026-12-26). The preamp's current rose by 0.6%
+and its gain at ss_hot from 12.65 to 12.70 dB (run `nf`). At ff MOS with bcs passives,
+85 C and 1.08 V, MCAS falls from 46.0 to 33.4 mV, a crossing that already misses
+op_edge by far (doc/notes/kw_rx-crossings.md).

@@ -31,3 +31,30 @@ replica_pm, bias_pm, vg_headroom (404 mV at ss MOS, bcs, 85 C, 1.08 V, the cross
 that vg_crossing asked for), nf, op_load_vds, zero_delay and zero_restart (7.28 us at
 the slow, cold, high-supply crossing), and at both hot crossings chain_typical,
 chain_corners, power (2.28 mW at ff MOS, bcs, 85 C, 1.08 V) and chain_strong.
+
+## Attempts at op_edge
+
+Each attempt ran the op bench at the four corners and the four crossings
+(`signoff sim sweeps/crossings.toml op`, extracted core, 2026-12-26) and the nf bench at
+tt, ss_hot and ff_cold. Figures are mV from the edge of the device's region.
+
+| Attempt | ss MOS, bcs, 85 C, 1.08 V | ff MOS, bcs, 85 C, 1.08 V | ff MOS, wcs, -20 C, 1.32 V | cost |
+|---|---|---|---|---|
+| the design before | MCS 98.0 | MREF 30.5, MCAS 46.0, A1 and A2 38 to 51 | MR, MLA, MLB 92.1 | |
+| 1: MCB1 2.15, 2.05 and 1.95 um for 2.35 um, VCAS up | MCS 101.8, 103.9, 106.0; MCAS 108.3, 104.8, 101.3 | MCAS 37.8, 33.4, 28.8 | unchanged | none at the corners; 2.05 um taken into the design |
+| 2: RDROP 40 and 30 um for 50 um, MREF's drain up | unchanged | MREF 78.9, 127.8; MCAS 70.7, 92.1; A1 and A2 unchanged | MREF 155 and 205 | the preamp's current down 4% and 8%, its gain at ss_hot 12.41 and 12.17 dB against 12.65 |
+| 3: 2 with MREF 1.9 and 1.8 um for 2 um, to hold the current | MCS 96.0, 92.9 | MREF 82.1, 134.2; MCAS 46.8, 42.8 | MREF 158, 210 | MCS and MCAS lose what attempt 1 gained |
+| 4: V 140 and 130 mV for 150 mV (the host's reference) | unchanged | unchanged | MR, MLA, MLB 106.4, 122.0 | the detector's conversion at every corner (below) |
+
+The preamp's stack has about 120 mV for MCS and MCAS together at ff MOS with bcs
+passives, 85 C and 1.08 V, against the 200 mV that both rows need. Attempts 1 to 3 only
+move it between MREF, MCS and MCAS, or trade it for current and gain, which lna_gain
+(3.3 dB short) and det_out (short at ss_hot) cannot give. A1 and A2 in kw_core (M4 of
+each 38 and 39 mV) miss there as well; they are in the drawn core and were not changed.
+That crossing stays on signoff/pending with op_edge at 30.5 mV.
+
+A lower V lowers both the loads' Vds and their Ron target, so it opens the triode margin
+of MR, MLA and MLB at ff MOS with wcs passives. The same crossing misses bb_pole_low
+(3.88 MHz) whatever V is, and V sets the detector's conversion at every corner: the det
+bench at ss_hot gave 0.767 mV at 140 mV against 0.990 mV at 150 mV (both with attempt 1),
+so V stays at 150 mV and that crossing stays on signoff/pending.
