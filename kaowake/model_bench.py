@@ -64,8 +64,8 @@ class Runner:
             if not path.is_file():
                 raise RunError(f"{path} does not exist")
 
-    def run(self, name, deck, expected, header=None):
-        """Run one deck with the corner's header and cells, and return its printed figures."""
+    def run(self, name, deck, expected, header=None, params=None):
+        """Run one deck with the corner's header, cells and parameters, and return its printed figures."""
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
         header_path = self.header
@@ -74,7 +74,8 @@ class Runner:
             header_path.write_text(header)
 
         lines = (ROOT / deck).read_text().replace("$ROOT", str(ROOT)).splitlines()
-        text = [lines[0], f".include {header_path}", f".include {self.netlist}", *lines[1:]]
+        settings = [f".param {key}={value}" for key, value in (params or {}).items()]
+        text = [lines[0], f".include {header_path}", f".include {self.netlist}", *settings, *lines[1:]]
         (folder / "deck.sp").write_text("\n".join(text) + "\n")
 
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
@@ -125,27 +126,39 @@ def step_response(folder):
 
 
 def block_runs(runner):
-    jobs = {
-        "levels": ("benches/model/levels.sp", ["det64_mv", "det61_mv", "det58_mv", "det50_mv",
-                                                "rf64_mv", "rf61_mv", "rf58_mv", "rf50_mv"], None),
-        "nf": ("benches/nf.sp", ["nf_db", "ant_rf_db"], None),
-        "bbtrip": ("benches/bbtrip.sp", ["trip_mv", "gain", "pole_mhz"], None),
-        "cmpnoise": ("benches/cmpnoise.sp", ["noise_uv", "frozen_uv"], None),
-        "step": ("benches/model/step.sp", [], None),
-        "cmpown": ("benches/model/cmpown.sp", ["preamp_gain"], None),
-    }
+    # the longest runs first
+    jobs = {}
+    for level in (*WEAK_LEVELS_DBM, CHECK_LEVEL_DBM):
+        jobs[f"level{-level}"] = ("benches/model/level.sp", ["det_mv", "rf_mv"], None, {"pdbm": level})
     header = runner.header.read_text()
     for seed in range(1, OFFSET_SAMPLES + 1):
-        jobs[f"offset_{seed}"] = ("benches/offset.sp", [], mismatch_header(header, seed))
+        jobs[f"offset_{seed}"] = ("benches/offset.sp", [], mismatch_header(header, seed), None)
+    jobs.update({
+        "nf": ("benches/nf.sp", ["nf_db", "ant_rf_db"], None, None),
+        "bbtrip": ("benches/bbtrip.sp", ["trip_mv", "gain", "pole_mhz"], None, None),
+        "cmpnoise": ("benches/cmpnoise.sp", ["noise_uv", "frozen_uv"], None, None),
+        "step": ("benches/model/step.sp", [], None, None),
+        "cmpown": ("benches/model/cmpown.sp", ["preamp_gain"], None, None),
+    })
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {name: pool.submit(runner.run, name, deck, expected, sample)
-                   for name, (deck, expected, sample) in jobs.items()}
+        futures = {name: pool.submit(runner.run, name, deck, expected, sample, params)
+                   for name, (deck, expected, sample, params) in jobs.items()}
         return {name: future.result() for name, future in futures.items()}
 
 
+def detector_levels(runs):
+    """det<N>_mv and rf<N>_mv of each level run, N the level in -dBm."""
+    levels = {}
+    for level in (*WEAK_LEVELS_DBM, CHECK_LEVEL_DBM):
+        _, figures, _ = runs[f"level{-level}"]
+        levels[f"det{-level}_mv"] = figures["det_mv"]
+        levels[f"rf{-level}_mv"] = figures["rf_mv"]
+    return levels
+
+
 def blocks_from_runs(runs):
-    _, levels, _ = runs["levels"]
+    levels = detector_levels(runs)
     _, nf, _ = runs["nf"]
     _, bbtrip, _ = runs["bbtrip"]
     _, noise, _ = runs["cmpnoise"]
@@ -235,7 +248,7 @@ def main():
         runs = block_runs(runner)
         blocks, at_50, at_58 = blocks_from_runs(runs)
         results = figures(blocks, at_50, at_58)
-        write_record(Path(folder) / "model.json", blocks, runs["levels"][1], results)
+        write_record(Path(folder) / "model.json", blocks, detector_levels(runs), results)
     except KeyError as error:
         print(f"model: {error} is not set", file=sys.stderr)
         return 2

@@ -261,6 +261,15 @@ def test_runner_reads_a_deck(runner, tmp_path, monkeypatch):
     assert figures["vb"] == pytest.approx(0.75)
 
 
+def test_runner_sets_the_decks_parameters(runner, tmp_path, monkeypatch):
+    monkeypatch.setattr(model_bench, "ROOT", tmp_path)
+    write_deck(tmp_path, "* divider\nv1 a 0 {vin}\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nlet vb = v(b)\nprint vb\n.endc\n.end\n")
+    _, figures, _ = runner.run("two", "deck.sp", ["vb"], params={"vin": 2})
+    assert figures["vb"] == pytest.approx(1.5)
+    _, figures, _ = runner.run("four", "deck.sp", ["vb"], params={"vin": 4})
+    assert figures["vb"] == pytest.approx(3.0)
+
+
 def test_runner_fails_on_a_missing_figure(runner, tmp_path, monkeypatch):
     monkeypatch.setattr(model_bench, "ROOT", tmp_path)
     write_deck(tmp_path, "* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\n.endc\n.end\n")

@@ -5,7 +5,7 @@ asks for: missed wakes per 16-bit word at -58 dBm and false wakes per word with 
 It lives in kaowake/model.py, and the bench `model` (kaowake/model_bench.py, configured in
 signoff/kaowake.toml, so the whole sign-off run makes it at every corner; `make model` runs
 it alone) makes its own block runs at the corner through signoff's header and netlist,
-four ngspice runs at a time with one thread each, with kw_core extracted and the other
+four ngspice runs at a time with one thread each and the longest first, with kw_core extracted and the other
 cells as schematics, then prints the figures. Each run of the bench also leaves
 model.json in its folder, from which the datasheet's plots are drawn.
 
@@ -14,7 +14,7 @@ model.json in its folder, from which the datasheet's plots are drawn.
 | Parameter | Run | Deck |
 |---|---|---|
 | RF gain from the antenna's EMF/2 to the detector input, NF | .ac and .noise at 400 MHz, match and preamp into the detector | benches/nf.sp |
-| detector curve A - B against RF amplitude | one transient with -64, -61, -58 and -50 dBm for 0.6 us each, A - B read over the last 0.3 us of each | benches/model/levels.sp |
+| detector curve A - B against RF amplitude | a transient at each of -64, -61, -58 and -50 dBm, the tone for 0.6 us and A - B read over its last 0.3 us | benches/model/level.sp |
 | trip point at A - B, baseband gain and pole | .op and .ac of kw_bb with the comparator as its load | benches/bbtrip.sp |
 | noise at A - B from 1 kHz, and the noise frozen when ZERO falls | .noise of the receiver, quiet antenna | benches/cmpnoise.sp |
 | comparator noise | .noise of kw_cmp's preamp with the latch in reset, its own devices' shares | benches/model/cmpown.sp |

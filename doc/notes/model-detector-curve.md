@@ -1,7 +1,7 @@
 # Link model: the detector's curve and the agreement at -50 dBm
 
 The first cut of the model took the detector as a pure square law, A - B = k RF^2, with k
-fitted through the origin on the three weak levels of benches/model/levels.sp (-64, -61
+fitted through the origin on the three weak levels of the levels deck (now benches/model/level.sp, a run a level; -64, -61
 and -58 dBm). At tt with the extracted core it predicted 14.9 mV at -50 dBm against the
 transistors' 18.6 mV, 1.9 dB short of the 1 dB that model_agreement allows.
 
