@@ -33,16 +33,14 @@ decision; nothing is measured or trimmed.
 ## Results
 
 The datasheet (doc/datasheet.md) gives every figure with its limit, worst corner and run.
-The last whole sign-off run, `.ci/run` on a clean clone of commit acbde2b (1 hour 56
-minutes on 8 cores, 2026-12-26), ended SIGNOFF OPEN: every row not met is on
-signoff/pending with its reason, and the drawn core alone (`signoff run
-signoff/kw_core.toml`: DRC, LVS, extraction and the load error on the extracted netlist)
-gave SIGNOFF PASS, 73,058 um2. That commit had no link model and no self-test logic in
-sign-off. They came after it without changing a circuit, and their figures below come
-from their own runs. The self-test logic's bench and flow and the link model are in
-signoff/kaowake.toml, so the whole run makes them. The receiver's self-test bench takes
-40 to 49 minutes a corner and runs outside CI, whose 120 minutes the whole sign-off run
-nearly fills, from sweeps/long.toml (`make selftest`); its pending row says so.
+The last whole sign-off run, `.ci/run` on a clean clone of commit 222d37a (1 hour 48 minutes on
+8 cores, 2026-12-26), ended SIGNOFF OPEN: every row not met is on signoff/pending with its
+reason, and the drawn core alone (`signoff run signoff/kw_core.toml`: DRC, LVS, extraction
+and the load error on the extracted netlist) gave SIGNOFF PASS, 73,058 um2. The run makes
+the link model at every corner, the self-test logic's bench and its flow, and the three
+planted faults. The receiver's self-test bench takes 40 to 49 minutes a corner and runs
+outside CI, whose 120 minutes the whole sign-off run nearly fills, from sweeps/long.toml
+(`make selftest`); its pending row says so.
 
 Figures of the CI run are from the netlists with kw_core as drawn and extracted
 (capacitance only) and the other four cells as schematics.
@@ -52,7 +50,7 @@ Figures of the CI run are from the netlists with kw_core as drawn and extracted
 | word at -50 dBm, bit errors | 0 at the four corners and in 8 mismatch samples at tt | CI run |
 | word at -58 dBm, bit errors (no device noise in a transient) | 0 at the four corners; smallest margin at the comparator 3.04 mV (ff_cold) | CI run |
 | wake: first whole word after 10 us from EN rising, host already sending | 0 bit errors at the four corners and after an EN restart at tt | CI run |
-| supply power, enabled | 2.26 mW at tt (limit 2.4) | CI run |
+| supply power, enabled | 2.27 mW at tt (limit 2.4) | CI run |
 | start-up, EN to ready | 4.99 to 7.75 us (limit 10) | CI run |
 | ZERO after EN; comparator inputs settled after ZERO falls | 4.58 to 7.34 us; 0.41 to 0.46 us (row 0.5 us) | CI run |
 | chain offset after zeroing, 3 sigma at A - B, 20 samples | -0.132 to 0.103 mV at ss_hot (row 0.15 mV) | CI run |
@@ -60,15 +58,15 @@ Figures of the CI run are from the netlists with kw_core as drawn and extracted
 | phase margins of the replica and V-to-I loops | 58.4 deg or more (limit 55) | CI run |
 | attenuation of the test path | 39.52 to 40.43 dB (limit 40 +- 1.5) | CI run |
 | NF at ss_hot | 4.28 dB (limit 6), schematic | CI run |
-| detector output at -58 dBm | 0.982 mV at ss_hot (row 1.0 mV, missed), 2.39 to 7.65 mV at the others | CI run |
+| detector output at -58 dBm | 0.990 mV at ss_hot (row 1.0 mV, missed), 2.41 to 7.70 mV at the others | CI run |
 | noise at the comparator inputs referred to A - B, and frozen at the release | 92 to 135 uV and 94 to 137 uV (rows 40 uV, missed) | CI run |
 | word at -20 dBm | 8 bit errors at tt and ss_cold (row 0, missed) | CI run |
-| missed wakes per word at -58 dBm | 0.37 (ss_hot) to 0.99 (ss_cold) against 1e-3, missed; 3.9e-8 or less with the noise at its 40 uV budget | model, `signoff sim signoff/kaowake.toml model` at each corner on 7f2d97f |
-| false wakes per word, no signal | 1.2e-10 at ss_hot, 3.8e-7 to 1.3e-5 at the others, against 2.2e-9 | model, the same runs |
-| model against transistors, A - B at -50 dBm | 0.18 dB at tt (limit 1 dB) | model, the same runs |
-| comparator's own noise referred to A - B (estimate) | 7.8 to 13.1 uV | model, the same runs |
-| self-test logic | 0 failures and 0 unknown outputs; routed with 0 violations, setup slack 9.645 ns and hold slack 0.107 ns at slow and fast with 5% derate | `make logic`, `make flow` |
-| self-test from EN rising, -10 dBm at TESTIN, kw_selftest in d_cosim | count 0 and ST_PASS at the four corners; smallest margin at the comparator inputs 3.40 mV (ff_cold), ST_DONE 16.4 to 19.1 us after EN (doc/notes/kw_rx-selftest-bench.md) | selftest at each corner on d30bc46 |
+| missed wakes per word at -58 dBm | 0.37 (ss_hot) to 0.99 (ss_cold) against 1e-3, missed; 3.9e-8 or less with the noise at its 40 uV budget | model, CI run |
+| false wakes per word, no signal | 1.2e-10 at ss_hot, 3.9e-7 to 1.3e-5 at the others, against 2.2e-9 | model, CI run |
+| model against transistors, A - B at -50 dBm | 0.17 dB at tt (limit 1 dB) | model, CI run |
+| comparator's own noise referred to A - B (estimate) | 7.8 to 13.1 uV | model, CI run |
+| self-test logic | 0 failures and 0 unknown outputs; routed with 0 violations, setup slack 9.645 ns and hold slack 0.107 ns at slow and fast with 5% derate | CI run |
+| self-test from EN rising, -10 dBm at TESTIN, kw_selftest in d_cosim | count 0 and ST_PASS at the four corners; smallest margin at the comparator inputs 3.40 mV (ff_cold), ST_DONE 16.4 to 19.1 us after EN (doc/notes/kw_rx-selftest-bench.md) | selftest at each corner on d30bc46, with MCB1 of kw_lna at 2.35 um |
 
 The model blames every missed word on the noise: the chain offset at 3 sigma with the
 noise frozen at the release brings the lowest trip point near zero, and the noise at each

@@ -12,10 +12,8 @@ tuned attenuator with a PRBS and counts the comparator's agreements.
 Each figure below names the run that made it and says whether it comes from the model,
 from the schematics (kw_lna, kw_bb, kw_cmp, kw_att) with kw_core as drawn and extracted
 (capacitance only), or from the layout alone. "CI run" is `.ci/run` on a clean clone of
-commit acbde2b (2026-12-26, SIGNOFF OPEN); its circuits are the ones described here. The
-model figures come from `signoff sim signoff/kaowake.toml model --corner C` on commit
-7f2d97f, whose circuits are the same, and the model's curves from the same bench on
-af27654. The whole sign-off run makes the model at every corner from 7f2d97f on. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V,
+commit 222d37a (2026-12-26, SIGNOFF OPEN), which makes the model at every corner as well;
+its circuits are the ones described here. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V,
 85 C), ss_cold (1.08 V, -20 C) and ff_cold (1.32 V, -20 C), with the passives at wcs for
 slow and bcs for fast MOS.
 
@@ -76,11 +74,11 @@ reason.
 |---|---|---|---|
 | missed wakes per word, -58 dBm | 1e-3 or less | 0.99 (ss_cold), 0.94 (ff_cold), 0.76 (tt), 0.37 (ss_hot): missed | model |
 | the same with the noise and frozen noise at their 40 uV budgets | | 3.9e-8 (ff_cold) or less | model |
-| false wakes per word, no signal | 2.2e-9 or less | 1.3e-5 (ss_cold), 1.2e-5 (ff_cold), 3.8e-7 (tt): missed; 1.2e-10 (ss_hot) | model |
+| false wakes per word, no signal | 2.2e-9 or less | 1.3e-5 (ss_cold), 1.2e-5 (ff_cold), 3.9e-7 (tt): missed; 1.2e-10 (ss_hot) | model |
 | missed wakes per word, -64 dBm (stretch) | 1e-3 or less | 1.0 at tt and ss_hot, 0.998 at ss_cold, 0.979 at ff_cold | model |
-| level for 1e-3 missed wakes per word | | -39.3 dBm (ss_hot), -43.3 (tt), -44.9 (ss_cold), -46.5 (ff_cold) | model |
+| level for 1e-3 missed wakes per word | | -39.4 dBm (ss_hot), -43.3 (tt), -45.0 (ss_cold), -46.5 (ff_cold) | model |
 | noise at A - B that would give 1e-3 missed wakes, -58 dBm | | 55.1 (ff_cold) to 62.0 uV (ss_hot) | model |
-| model against transistors, A - B at -50 dBm | 1 dB or less at tt | 0.18 dB at tt (0.11 at ss_hot, 2.2 at ff_cold, 3.3 at ss_cold) | model and extracted |
+| model against transistors, A - B at -50 dBm | 1 dB or less at tt | 0.17 dB at tt (0.15 at ss_hot, 2.2 at ff_cold, 3.4 at ss_cold) | model and extracted |
 | intersymbol interference, largest share of a one at another decision | 1% or less | 0.10% (ss_hot) to 0.20% (ff_cold) | model |
 
 Every missed word at -58 dBm comes from the zeros. The chain offset at 3 sigma together
@@ -93,7 +91,7 @@ frozen noise at their 40 uV budgets the model meets 1e-3 from -59.0 dBm at ss_ho
 -63.0 dBm at tt, -66.4 dBm at ff_cold and -67.9 dBm at ss_cold (dashed curves below).
 A higher ITH would help tt and the cold corners, whose ones stand far above the trip, but
 ITH is one setting for every corner and ss_hot bounds it. There the best trip point,
-0.50 mV at A - B, still misses 0.17 of the words (doc/notes/model-miss-rate.md).
+0.51 mV at A - B, still misses 0.15 of the words (doc/notes/model-miss-rate.md).
 
 ### Receiver on transistors (CI run, extracted core)
 
@@ -102,25 +100,25 @@ ITH is one setting for every corner and ss_hot bounds it. There the best trip po
 | 16-bit word at -50 dBm, bit errors | 0 at every corner and over mismatch | 0 at the four corners and in 8 mismatch samples at tt |
 | word at -58 dBm, bit errors (no device noise in a transient) | 0 | 0 at the four corners; smallest margin at the comparator 3.04 mV (ff_cold) |
 | word at -20 dBm, bit errors | 0 | 8 at tt and ss_cold: missed |
-| largest level of -40, -30 and -20 dBm at which the word is still sliced | | -40 dBm at ss_cold and ff_cold, -30 dBm at tt, -20 dBm at ss_hot (`make strong` on af27654, doc/strong.md) |
+| largest level of -40, -30 and -20 dBm at which the word is still sliced | | -40 dBm at ss_cold and ff_cold, -30 dBm at tt, -20 dBm at ss_hot (`make strong` on af27654, with MCB1 of kw_lna at 2.35 um, doc/strong.md) |
 | first whole word after 10 us from EN rising, host already sending at -50 dBm | 0 | 0 at the four corners, and after an EN restart at tt |
-| supply power, enabled, tt and 1.2 V | 2.4 mW or less | 2.26 mW |
-| supply power, enabled, other corners | | 1.73 mW (ss_cold) to 2.90 mW (ff_cold) |
+| supply power, enabled, tt and 1.2 V | 2.4 mW or less | 2.27 mW |
+| supply power, enabled, other corners | | 1.73 mW (ss_cold) to 2.91 mW (ff_cold) |
 | start-up, EN to the chain settled | 10 us or less | 7.75 us (ss_hot, ss_cold), 4.99 us (ff_cold) |
 | ZERO after EN rising, and after a 1 us low | 4.5 to 7.5 us | 4.58 (ff_cold) to 7.34 us (ss_cold) |
 | comparator inputs settled after ZERO falls | 0.5 us or less | 0.46 us (ss_hot) |
-| supply current, EN low | | 2.05 uA (ss_hot), of which 2.00 uA is the host's ITH through kw_bb's ITH mirror; the IP's own current is 0.4 nA (ss_cold) to 47 nA (ss_hot) (idle bench at each corner, `signoff sim ... idle` on af27654) |
+| supply current, EN low | | 2.05 uA (ss_hot), of which 2.00 uA is the host's ITH through kw_bb's ITH mirror; the IP's own current is 0.4 nA (ss_cold) to 47 nA (ss_hot) (idle bench at each corner, `signoff sim ... idle` on af27654, with MCB1 of kw_lna at 2.35 um) |
 
 ### Blocks (CI run, extracted core)
 
 | Quantity | Limit | Result |
 |---|---|---|
 | NF of the preamp with its match, ss_hot, 400 MHz | 6 dB or less | 4.28 dB (schematic) |
-| preamp gain into the detector | 16 dB or more | 12.65 dB (ss_hot): missed |
-| match gain RFIN/ANT | 20 dB or more | 18.27 dB (ff_cold): missed |
-| RF at the detector, -58 dBm | 24 mV or more | 16.68 mV (ss_hot): missed |
-| detector output A - B, -58 dBm | 1.0 mV or more | 0.982 mV (ss_hot): missed; 2.39 (tt), 5.29 (ff_cold), 7.65 mV (ss_cold) |
-| noise at A - B over 7 MHz | 150 uV or less | 143.3 uV (ss_cold) |
+| preamp gain into the detector | 16 dB or more | 12.70 dB (ss_hot): missed |
+| match gain RFIN/ANT | 20 dB or more | 18.26 dB (ff_cold): missed |
+| RF at the detector, -58 dBm | 24 mV or more | 16.75 mV (ss_hot): missed |
+| detector output A - B, -58 dBm | 1.0 mV or more | 0.990 mV (ss_hot): missed; 2.41 (tt), 5.34 (ff_cold), 7.70 mV (ss_cold) |
+| noise at A - B over 7 MHz | 150 uV or less | 143.4 uV (ss_cold) |
 | noise at the comparator inputs referred to A - B, from 1 kHz | 40 uV or less | 134.7 uV (ss_cold): missed |
 | the same, frozen when ZERO falls (estimate from .noise) | 40 uV or less | 136.9 uV (ss_cold): missed |
 | comparator's own noise referred to A - B (estimate from .noise) | | 7.8 to 13.1 uV (model runs) |
@@ -131,7 +129,7 @@ ITH is one setting for every corner and ss_hot bounds it. There the best trip po
 | each tuned load against V*R1/VREF, extracted core | 6% or less | 0.19% (ff_cold); 4.97% worst of 20 mismatch samples at tt |
 | replica loop and V-to-I loop phase margin | 55 deg or more | 58.4 deg (replica, ss_cold), 63.5 deg (V-to-I, ff_cold) |
 | attenuation of the test path, 400 MHz | 38.5 to 41.5 dB | 39.52 (tt) to 40.43 dB (ss_cold) |
-| every biased device from the edge of its region | 100 mV or more | 102.3 mV (ss_hot) |
+| every biased device from the edge of its region | 100 mV or more | 102.5 mV (ss_cold) |
 
 ### Layout and logic
 
@@ -142,18 +140,18 @@ ITH is one setting for every corner and ss_hot bounds it. There the best trip po
 | kw_selftest setup and hold slack, slow and fast, 5% derate | 0 ns or more | 9.645 ns and 0.107 ns | `make flow` |
 | detailed routing violations | 0 | 0 | `make flow` |
 | self-checking bench failures, unknown outputs after reset | 0 and 0 | 0 and 0 | `make logic` |
-| self-test in the receiver: error count, ST_PASS | 0, 1 at every corner | 0, 1 at the four corners | selftest bench on d30bc46 (`make selftest`), extracted core |
+| self-test in the receiver: error count, ST_PASS | 0, 1 at every corner | 0, 1 at the four corners | selftest bench on d30bc46 (`make selftest`), extracted core, with MCB1 of kw_lna at 2.35 um |
 
 ## Curves
 
 Detector output against the level at the antenna at the four corners: the transistors'
 A - B in one transient with kw_core extracted (dots) and the model's curve fitted at -64
-to -58 dBm (lines). Model runs on af27654.
+to -58 dBm (lines). CI run.
 
 ![detector output](datasheet/detector_output.png)
 
 Missed wakes per word from the model, with the chain offset at the worse 3 sigma, and
-dashed with the noise at its budget. Model runs on af27654.
+dashed with the noise at its budget. CI run.
 
 ![miss rate](datasheet/miss_rate.png)
 
@@ -167,9 +165,8 @@ The drawn core (layout/kw_core.tcl, `make layout-png`):
 ![kw_core](kw_core_layout.png)
 
 The plots are drawn by `make datasheet-plots` (kaowake/datasheet_plots.py) from a
-sign-off run's values.csv and the model's records; the ones here were drawn with
-DATASHEET_VALUES set to the CI run's values.csv and DATASHEET_MODEL to the four model
-runs' folders.
+sign-off run's values.csv and the model's records; the ones here were drawn from the CI
+run's.
 
 ## Self-test
 

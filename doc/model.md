@@ -109,7 +109,9 @@ sharing 8 cores, 23 to 25 core-minutes each:
 | isi_pct | 0.14 | 0.10 | 0.12 | 0.20 |
 | sensitivity_dbm | -43.3 | -39.3 | -44.9 | -46.5 |
 
-best_trip_mv and miss_rate_best_trip came into the bench after these runs. From the same
+The CI run of 222d37a, after kw_lna's MCB1 went from 2.35 to 2.05 um, gives the same
+rates to two digits, det58_transistors_mv 0.991 at ss_hot and agreement_db 0.17 at tt.
+best_trip_mv and miss_rate_best_trip came into the bench after the runs in the table. From the same
 runs' model.json, model.best_trip gives 1.17 mV (5e-17) at tt, 0.50 mV (0.17) at ss_hot,
 3.45 mV (1e-109) at ss_cold and 2.43 mV (4e-81) at ff_cold. The host's ITH is the same at
 every corner and ss_hot bounds it, so no choice of it meets the row

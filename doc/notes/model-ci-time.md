@@ -14,5 +14,10 @@ held one of signoff's eight places for about 25 minutes while the one levels tra
 ran on, and the wake runs, which come after the locked rows, started only 40 minutes in.
 Each level is therefore its own run now, from the operating point with the tone from
 0.1 us, so the four levels run side by side. At tt and ss_hot the figures are the same
-to four digits as with one transient, and the bench takes about 3 minutes a corner
-standalone on four cores (5.8 minutes for the two corners together, runs m5, 2026-12-26).
+to four digits as with one transient, and the bench at the two corners together took
+5.8 minutes on eight cores (2026-12-26).
+
+The whole run of 222d37a (`.ci/run` on a clean clone, 8 cores, nothing else running)
+took 108 minutes, against 83 for the landing try of 4dd3c02 without the model: the spec
+check 101 minutes and the three planted faults 6 minutes, the CF slip's model run at
+ss_hot among them. The wake runs still started 40 minutes in, behind the locked rows.
