@@ -12,7 +12,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 CORE_LEAVES := kw_opamp kw_bias kw_det
 CELLS := kw_lna kw_core kw_bb kw_cmp kw_att
 
-.PHONY: all netlists test chain crossings patterns strong model selftest idle datasheet-plots clean layout layout-png logic flow cosim
+.PHONY: cost long all netlists test chain crossings patterns strong model selftest idle datasheet-plots clean layout layout-png logic flow cosim
 .SECONDARY:
 all: netlists
 
@@ -69,6 +69,7 @@ test: netlists
 	python3 -m pytest -q tests
 	signoff run signoff/kw_core.toml
 	signoff run signoff/kaowake.toml
+	python3 -m kaowake.runcost build/signoff/kw_core build/signoff/kaowake
 
 # one chain run at the typical corner
 chain: netlists
@@ -86,8 +87,10 @@ LONG_CORNERS := tt,ss_hot,ss_cold,ff_cold
 model: netlists
 	signoff sim signoff/kaowake.toml model --corner $(LONG_CORNERS) --samples 0 -j 4 --out build/model
 
-# outside CI, for its 120 minutes: the receiver in self-test and the supply current with EN
-# low, at the four corners (sweeps/long.toml)
+# outside CI: the receiver in self-test and the supply current with EN low, at the four
+# corners, and the long project rows at every corner into doc/long.md (sweeps/long.toml)
+long: netlists
+	sweeps/long.sh
 
 selftest: netlists cosim
 	signoff sim sweeps/long.toml selftest --corner $(LONG_CORNERS) --samples 0 -j 4 --out build/selftest
@@ -150,3 +153,7 @@ $(COSIM): tb/kw_selftest_cosim.sv $(LOGIC_RTL)
 
 clean:
 	rm -rf build
+
+# wall time of each bench run of the last whole run, and their sum in core-minutes
+cost:
+	python3 -m kaowake.runcost build/signoff/kw_core build/signoff/kaowake

@@ -248,7 +248,11 @@ def main():
         runs = block_runs(runner)
         blocks, at_50, at_58 = blocks_from_runs(runs)
         results = figures(blocks, at_50, at_58)
-        write_record(Path(folder) / "model.json", blocks, detector_levels(runs), results)
+        levels = detector_levels(runs)
+
+        # the rows det_out and det_rf read the -58 dBm run on the transistors
+        results["rf58_mv"] = levels["rf58_mv"]
+        write_record(Path(folder) / "model.json", blocks, levels, results)
     except KeyError as error:
         print(f"model: {error} is not set", file=sys.stderr)
         return 2
