@@ -52,13 +52,20 @@ build/layout/kw_core.gds: layout/kw_core.tcl layout/kw_core_gds.py
 	@grep "^kw_core drawn\|^row B\|^series" build/layout/magic.log
 	$(PYTHON_EXE) layout/kw_core_gds.py $@ | tee build/layout/measure.log
 
+# Magic's extraction comes through kw_core.toml, because kaowake.toml names the merged
+# copy as kw_core's extracted netlist and signoff would write that copy back here
+build/extracted/kw_core.spice: build/layout/kw_core.gds
+	signoff extract signoff/kw_core.toml kw_core
+
+# the extracted core with its parallel units merged, which kaowake.toml simulates
+netlists: build/extracted/kw_core_merged.spice
+build/extracted/kw_core_merged.spice: build/extracted/kw_core.spice kaowake/reduce.py
+	python3 -m kaowake.reduce $< $@
+
 # the op bench probes kw_core's devices, which the extraction renames
 netlists: build/op_extracted.sp
-build/extracted/kw_core.spice: build/layout/kw_core.gds
-	signoff extract signoff/kaowake.toml kw_core
-
-build/op_extracted.sp: benches/op.sp benches/gen/op_extracted.py build/kw_core.spice build/extracted/kw_core.spice
-	python3 benches/gen/op_extracted.py build/kw_core.spice build/extracted/kw_core.spice benches/op.sp $@
+build/op_extracted.sp: benches/op.sp benches/gen/op_extracted.py build/kw_core.spice build/extracted/kw_core_merged.spice
+	python3 benches/gen/op_extracted.py build/kw_core.spice build/extracted/kw_core_merged.spice benches/op.sp $@
 
 layout-png: doc/kw_core_layout.png
 
