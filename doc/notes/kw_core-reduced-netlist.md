@@ -46,6 +46,11 @@ kw_core, and netgen's report in the run folder (cells/kw_core/given/netgen.out) 
 "is not an extraction of this cell: it holds 0 fF of wiring, under half of the 1787 fF
 that Magic finds".
 
+The op bench probes kw_core's devices by their extracted names, so `make netlists` now
+writes its deck from the merged copy, where each probe maps to the merged device. At tt
+(commit bd088ff) it gave op_edge 130.684 mV and op_load_vds 0.17509 mV on the copy,
+against 130.684 mV and 0.17508 mV with its deck written from Magic's extraction.
+
 ## Mismatch
 
 The kit draws the mismatch of w, l, delvto and factuo once per instance, so the units of
