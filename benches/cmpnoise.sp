@@ -1,4 +1,4 @@
-* cmpnoise: noise at the comparator inputs after the zeroing, referred to A - B
+* cmpnoise: noise at the comparator inputs and the noise frozen by the zeroing, referred to A - B
 .include $ROOT/spice/kw_board.spice
 
 * The receiver as kw_rx wires it, with A and B brought out so that a test current can
@@ -24,10 +24,13 @@ rant ant 0 50
 iab outa outb dc 0 ac 1
 xrx ant outa outb cmpp cmpn v vref ith en vdd 0 noise_rx
 
-* Estimate: the switches sample the baseband's whole output noise when ZERO falls, and
-* .noise cannot see the switches' own kT/C, so the kT/C of the two 20 pF coupling
-* capacitors is added, taken at 85 C for every corner.
-.csparam ktc_uv={1e6*sqrt(2*1.380649e-23*358/20e-12)}
+* kw_bb's delay node, held at the supply (its level once ZERO has fallen) and later at 0 V,
+* which holds ZERO high: the zeroing switches on, the preamp blanked
+vdly xrx.xbb.dly 0 {vdd}
+
+* the voltage across each coupling capacitor C_c
+ecp ccp 0 xrx.xbb.bbp cmpp 1
+ecn ccn 0 xrx.xbb.bbn cmpn 1
 
 .control
 set num_threads=1
@@ -38,18 +41,29 @@ let gain_all = mag(v(cmpp) - v(cmpn))/mag(v(outa) - v(outb))
 meas ac gain find gain_all at=200k
 print gain
 
-* from 1 kHz over the band, and from 10 Hz for the part that the zeroing freezes
+* from 1 kHz over the band
 noise v(cmpp, cmpn) iab dec 20 1k 100meg
 setplot noise2
-let band_uv = 1e6*onoise_total
-noise v(cmpp, cmpn) iab dec 20 10 100meg
-setplot noise4
-let wide_uv = 1e6*onoise_total
-let noise_uv = noise2.band_uv/ac1.gain
+let noise_uv = 1e6*onoise_total/ac1.gain
 print noise_uv
 
-* frozen noise, an estimate
-let frozen_uv = sqrt(wide_uv^2 + ktc_uv^2)/ac1.gain
-print frozen_uv
+* ZERO high: what C_c holds when ZERO falls, from 10 Hz, with the switches' own kT/C.
+* The figure stands only in that state.
+alter vdly dc = 0
+op
+let zero_v = v(xrx.zero)
+let cascode_v = v(xrx.xlna.vcg)
+print zero_v cascode_v
+if zero_v > 0.9*v(vdd) & cascode_v < 0.1
+  set zero_held
+end
+noise v(ccp, ccn) iab dec 20 10 100meg
+setplot noise4
+let frozen_uv = 1e6*onoise_total/ac1.gain
+if $?zero_held
+  print frozen_uv
+else
+  echo "error: ZERO is not high or the preamp's cascode is not off"
+end
 .endc
 .end

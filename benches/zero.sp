@@ -2,33 +2,36 @@ kaowake zeroing delay: ZERO fall after EN rises, and again after a 1 us EN low
 
 .include $ROOT/spice/kw_board.spice
 
-* supplies
+* supplies and references
 vdd vdd 0 {vdd}
+vddbench vddb 0 {vdd}
+xrefs v vref kw_refs
+ith ith 0 {ith_host}
 
 * EN from the host through 100 ohm: high at 0.5 us, low from 10.5 us to 11.5 us
 ven enr 0 PWL(0 0 0.5u 0 0.501u {vdd} 10.5u {vdd} 10.501u 0 11.5u 0 11.501u {vdd})
 ren enr en 100
 
-* detector outputs at V through 830 ohm and 0.1 pF, IB sink and threshold current
-vcm cm 0 {v_host}
-ra cm inp 830
-rb cm inn 830
-ca inp 0 0.1p
-cb inn 0 0.1p
-iib ib 0 20u
-iith ith 0 {ith_host}
+* quiet antenna
+rant ant 0 50
 
-xbb inp inn outp outn ith ib en zero vdd 0 kw_bb
-
-* the preamp's blanking gate on ZERO, the comparator held in reset
-czero zero 0 0.3p
+* kw_core_env with the comparator on the baseband as in kw_rx, its clock held low
+xmatch ant rfin 0 kw_match
+xlna rfin rf iblna en zero vg vdd 0 kw_lna
+xcore rf outa outb vg vg pg pg v vref iblna ibbb 0 0 0 0 en vdd 0 kw_core
+xbb outa outb outp outn ith ibbb en zero vdd 0 kw_bb
 rclk clk 0 1k
 xcmp outp outn clk en dout vdd 0 kw_cmp
+
+* ZERO into the preamp and one logic input
+xzinvp zerob zero vddb vddb sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xzinvn zerob zero 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 
 .control
 set num_threads=1
 save v(en) v(zero)
-tran 2n 20u
+* a largest step of 20 ns, since the RC delay is slow and the edges set their own steps
+tran 2n 20u 0 20n
 let vhalf = vecmax(v(en))/2
 meas tran zero_at when v(zero)=vhalf fall=1 from=0.6u
 meas tran again_at when v(zero)=vhalf fall=1 from=11.6u

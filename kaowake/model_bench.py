@@ -24,7 +24,7 @@ WEAK_LEVELS_DBM = (-64, -61, -58)
 CHECK_LEVEL_DBM = -50
 CLOCK_PHASES = tuple(index * model.CLOCK_SECONDS / 4 for index in range(4))
 NOISE_BUDGET = 40e-6
-STEP_AT = 9e-6
+STEP_AT = 1e-6
 STEP_VOLTS = 1e-3
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
@@ -55,6 +55,31 @@ def mismatch_header(text, seed):
     return seeded
 
 
+def flat_paths(deck, netlist):
+    """The deck with its paths into a flat (extracted) cell renamed as signoff renames them.
+
+    The schematic's node xcore.xdet.da is xcore.xdet_da once kw_core is extracted, so one
+    deck serves both. A path is renamed only where the cell has no instance of that name,
+    and the flat net must exist in the cell.
+    """
+    bodies = {match[1].lower(): match[0] for match in re.finditer(r"(?ims)^\.subckt\s+(\S+).*?^\.ends\b", netlist)}
+    for instance, cell in re.findall(r"(?im)^(x\S*)[ \t].*[ \t](\S+)[ \t]*$", deck):
+        body = bodies.get(cell.lower())
+        if body is None:
+            continue
+
+        def rename(match, body=body, cell=cell):
+            if re.search(rf"(?im)^{re.escape(match[2].split('.')[0])}\s", body):
+                return match[0]
+            net = match[2].replace(".", "_") + match[3]
+            if not re.search(rf"(?i)(?<![\w.]){re.escape(net)}(?![\w.])", body):
+                raise RunError(f"{match[0]} names no net of the flat {cell}")
+            return match[1] + net
+
+        deck = re.sub(rf"(?i)(?<![\w.])({re.escape(instance)}\.)((?:x[\w\[\]]*\.)+)(\w+)", rename, deck)
+    return deck
+
+
 class Runner:
     def __init__(self, folder, header, netlist):
         self.folder = Path(folder).resolve()
@@ -63,6 +88,7 @@ class Runner:
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise RunError(f"{path} does not exist")
+        self.cells = self.netlist.read_text()
 
     def run(self, name, deck, expected, header=None, params=None):
         """Run one deck with the corner's header, cells and parameters, and return its printed figures."""
@@ -73,7 +99,7 @@ class Runner:
             header_path = folder / "header.spice"
             header_path.write_text(header)
 
-        lines = (ROOT / deck).read_text().replace("$ROOT", str(ROOT)).splitlines()
+        lines = flat_paths((ROOT / deck).read_text().replace("$ROOT", str(ROOT)), self.cells).splitlines()
         settings = [f".param {key}={value}" for key, value in (params or {}).items()]
         text = [lines[0], f".include {header_path}", f".include {self.netlist}", *settings, *lines[1:]]
         (folder / "deck.sp").write_text("\n".join(text) + "\n")
@@ -116,13 +142,22 @@ def comparator_noise(log, preamp_gain):
 
 
 def step_response(folder):
+    """The comparator-input difference after the step, per volt of A - B's settled step.
+
+    The step is a current between the detector's drains, so A - B reaches it through the
+    detector's own pole, and its height is read at the end of the record.
+    """
     columns = measure.read_columns(folder / "step.dat", ("time", "ab", "cmp", "zero"))
     time = columns["time"]
     if time[-1] < STEP_AT + (model.WORD_BITS + 2) * model.BIT_SECONDS:
         raise RunError("the step run ends before the pulse response is complete")
     before = measure.sample(time, columns["cmp"], np.array([STEP_AT - 10e-9]))[0]
+    ab_before, ab_after = measure.sample(time, columns["ab"], np.array([STEP_AT - 10e-9, time[-1]]))
+    height = ab_after - ab_before
+    if not 0.5 * STEP_VOLTS < height < 2 * STEP_VOLTS:
+        raise RunError(f"A - B stepped by {1e3 * height:.3g} mV, not about {1e3 * STEP_VOLTS:g} mV")
     after = time >= STEP_AT
-    return time[after] - STEP_AT, (columns["cmp"][after] - before) / STEP_VOLTS
+    return time[after] - STEP_AT, (columns["cmp"][after] - before) / height
 
 
 def block_runs(runner):

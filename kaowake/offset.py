@@ -10,7 +10,8 @@ from kaowake import measure
 
 CLOCK_PERIOD = 125e-9
 CLOCK_DELAY = 1e-9
-RAMP_START = 9e-6
+RAMP_START = 2e-6
+RELEASE_SETTLE = 1e-6
 BEFORE_EDGE = 2e-9
 DOUT_SETTLE = 60e-9
 
@@ -24,13 +25,18 @@ def clock_edges(time, start):
     return CLOCK_DELAY + CLOCK_PERIOD * np.arange(first, last + 1)
 
 
-def stored_level(time, zero, ab):
-    """A - B at the instant ZERO falls through half its high level."""
+def zero_fall(zero):
+    """Index of the first sample after which ZERO is below half its high level."""
     high = np.max(zero)
     below = np.flatnonzero((zero[:-1] >= high / 2) & (zero[1:] < high / 2))
     if high <= 0 or below.size == 0:
         raise measure.MeasureError("ZERO never falls")
-    return float(ab[below[0]])
+    return int(below[0])
+
+
+def stored_level(time, zero, ab):
+    """A - B at the instant ZERO falls through half its high level."""
+    return float(ab[zero_fall(zero)])
 
 
 def trip_point(levels, decisions):
@@ -67,6 +73,9 @@ def figures(columns):
     stored = stored_level(time, columns["zero"], columns["ab"])
     if RAMP_START < time[0] or RAMP_START > time[-1]:
         raise measure.MeasureError("the record does not reach the ramp")
+    released = time[zero_fall(columns["zero"])]
+    if released > RAMP_START - RELEASE_SETTLE:
+        raise measure.MeasureError(f"ZERO falls at {1e6 * released:.2f} us, too late for the release to settle before the ramp")
 
     edges = clock_edges(time, RAMP_START + CLOCK_PERIOD)
     levels = measure.sample(time, columns["ab"], edges) - stored
@@ -81,6 +90,7 @@ def figures(columns):
         "gain": slope,
         "threshold_mv": 1e3 * threshold,
         "stored_mv": 1e3 * stored,
+        "zero_fall_us": 1e6 * released,
         "kick_uv": 1e6 * kickback(before),
     }
 

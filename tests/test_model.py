@@ -289,9 +289,58 @@ def test_runner_needs_its_header(tmp_path):
         model_bench.Runner(tmp_path, tmp_path / "missing.spice", tmp_path / "missing.spice")
 
 
+def write_step(folder, time, ab, cmp):
+    data = np.column_stack([time, ab, cmp, np.zeros_like(time)])
+    np.savetxt(folder / "step.dat", data, header="time ab cmp zero", comments="")
+
+
+def test_step_response_is_per_volt_of_the_settled_step(tmp_path):
+    time = np.linspace(0, model_bench.STEP_AT + 10e-6, 20001)
+    since = np.maximum(time - model_bench.STEP_AT, 0.0)
+    ab = 2e-3 + 0.9e-3 * (1 - np.exp(-since / 40e-9))
+    cmp = -0.03 + 9.0 * 0.9e-3 * (1 - np.exp(-since / 80e-9))
+    write_step(tmp_path, time, ab, cmp)
+    after, step = model_bench.step_response(tmp_path)
+    assert after[0] == pytest.approx(0.0, abs=1e-9)
+    assert step[-1] == pytest.approx(9.0, rel=1e-6)
+
+
+def test_step_response_needs_a_step_at_a_minus_b(tmp_path):
+    time = np.linspace(0, model_bench.STEP_AT + 10e-6, 20001)
+    write_step(tmp_path, time, np.full_like(time, 2e-3), np.zeros_like(time))
+    with pytest.raises(model_bench.RunError):
+        model_bench.step_response(tmp_path)
+
+
 def test_step_response_must_cover_the_word(tmp_path):
-    time = np.linspace(0, 12e-6, 1201)
+    time = np.linspace(0, model_bench.STEP_AT + 8e-6, 1201)
     data = np.column_stack([time, np.zeros_like(time), np.zeros_like(time), np.zeros_like(time)])
     np.savetxt(tmp_path / "step.dat", data, header="time ab cmp zero", comments="")
     with pytest.raises(model_bench.RunError):
         model_bench.step_response(tmp_path)
+
+
+DECK_WITH_PROBE = """* probe
+xcore rf outa outb vg kw_core
+gd xcore.xdet.db xcore.xdet.da d 0 1m
+.ic v(xbb.dly)=0.5
+"""
+
+
+def test_flat_paths_keep_a_hierarchical_cell():
+    netlist = ".subckt kw_core RF OUTA OUTB VG\nXDET RF OUTA OUTB VG kw_det\n.ends\n"
+    assert model_bench.flat_paths(DECK_WITH_PROBE, netlist) == DECK_WITH_PROBE
+
+
+def test_flat_paths_rename_into_an_extracted_cell():
+    netlist = (".subckt kw_core RF OUTA OUTB VG\nX8 SA xdet_gla xdet_da VSS sg13_lv_nmos w=1u l=1u\n"
+               "X9 SB xdet_glb xdet_db VSS sg13_lv_nmos w=1u l=1u\n.ends\n")
+    deck = model_bench.flat_paths(DECK_WITH_PROBE, netlist)
+    assert "gd xcore.xdet_db xcore.xdet_da d 0 1m" in deck
+    assert "v(xbb.dly)" in deck
+
+
+def test_flat_paths_need_the_flat_net():
+    netlist = ".subckt kw_core RF OUTA OUTB VG\nX8 SA xdet_gla xdet_da VSS sg13_lv_nmos w=1u l=1u\n.ends\n"
+    with pytest.raises(model_bench.RunError):
+        model_bench.flat_paths(DECK_WITH_PROBE, netlist)

@@ -6,13 +6,13 @@ from kaowake import measure, offset
 STEP = 0.5e-9
 
 
-def record(trip, stored=5e-3, zero_fall=6.3e-6, slope=6e-6 / 125e-9, kick_at=None, kick=0.0, gain=9.0, offset_mv=0.0):
-    """A - B held at stored, then ramped from 9 us, with DOUT deciding against stored + trip.
+def record(trip, stored=5e-3, zero_fall=0.8e-6, slope=6e-6 / 125e-9, kick_at=None, kick=0.0, gain=9.0, offset_mv=0.0):
+    """A - B held at stored, then ramped from 2 us, with DOUT deciding against stored + trip.
 
     The comparator input difference rests at -gain*trip, so trip is the designed threshold
     referred to A - B, and the decisions are moved by offset_mv from it.
     """
-    time = np.arange(0.0, 21.6e-6, STEP)
+    time = np.arange(0.0, 14.6e-6, STEP)
     ramp = stored + 0.15e-3 + slope * np.maximum(time - offset.RAMP_START, 0.0)
     ab = np.where(time < offset.RAMP_START - 0.4e-6, stored, ramp)
     zero = np.where(time < zero_fall, 1.2, 0.0)
@@ -73,7 +73,7 @@ def test_kickback_takes_the_largest_step_in_either_order():
 
 
 def test_kickback_figure_from_the_record():
-    results = offset.figures(record(0.4e-3, kick_at=15.0e-6, kick=20e-6))
+    results = offset.figures(record(0.4e-3, kick_at=8.0e-6, kick=20e-6))
     assert results["kick_uv"] == pytest.approx(20.0, rel=0.01)
     assert results["offset_mv"] == pytest.approx(0.0, abs=0.004)
 
@@ -84,8 +84,19 @@ def test_zero_that_never_falls_fails():
         offset.figures(columns)
 
 
-def test_short_record_fails():
-    columns = {name: values[:12000] for name, values in record(0.4e-3).items()}
+def test_zero_fall_is_read_from_the_record():
+    assert offset.figures(record(0.4e-3, zero_fall=0.6e-6))["zero_fall_us"] == pytest.approx(0.6, abs=0.001)
+
+
+def test_zero_that_falls_too_late_for_the_ramp_fails():
+    columns = record(0.4e-3, zero_fall=offset.RAMP_START - offset.RELEASE_SETTLE + 0.1e-6)
+    with pytest.raises(measure.MeasureError):
+        offset.figures(columns)
+
+
+@pytest.mark.parametrize("end", [offset.RAMP_START - 0.1e-6, offset.RAMP_START + 0.4e-6])
+def test_short_record_fails(end):
+    columns = {name: values[:int(end / STEP)] for name, values in record(0.4e-3).items()}
     with pytest.raises(measure.MeasureError):
         offset.figures(columns)
 

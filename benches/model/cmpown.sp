@@ -1,30 +1,25 @@
 * model comparator noise: kw_cmp's own noise at its preamp output, referred to its inputs
 .include $ROOT/spice/kw_board.spice
 
-* supplies
+* supplies and references
 vdd vdd 0 {vdd}
-vddc vddc 0 {vdd}
-ven en 0 {vdd}
+ven enin 0 {vdd}
+ren enin en 100
+xrefs v vref kw_refs
+ith ith 0 {ith_host}
 
-* the baseband at its operating point after the zeroing sets the comparator's inputs
-vcm cm 0 {v_host}
-vd d 0 dc 0
-ea a cm d 0 0.5
-eb b cm d 0 -0.5
-ra a inp 830
-rb b inn 830
-ca inp 0 0.1p
-cb inn 0 0.1p
-iib ib 0 20u
-iith ith 0 {ith_host}
-xbb inp inn outp outn ith ib en zero vdd 0 kw_bb
-czero zero 0 0.3p
+* quiet antenna, and kw_core_env, whose baseband sets the comparator's inputs
+rant ant 0 50
+xmatch ant rfin 0 kw_match
+xlna rfin rf iblna en zero vg vdd 0 kw_lna
+xcore rf outa outb vg vg pg pg v vref iblna ibbb 0 0 0 0 en vdd 0 kw_core
+xbb outa outb outp outn ith ibbb en zero vdd 0 kw_bb
 
 * A test current between the comparator inputs gives the preamp's gain. The clock is
 * held low, so the preamp runs and the latch stays in reset.
 iab outp outn dc 0 ac 1
 rclk clk 0 1k
-xcmp outp outn clk en dout vddc 0 kw_cmp
+xcmp outp outn clk en dout vdd 0 kw_cmp
 
 .control
 set num_threads=1

@@ -1,40 +1,44 @@
 * model step: baseband response to a step at A - B after the zeroing, for the pulse response
 .include $ROOT/spice/kw_board.spice
 
-* supplies
+* supplies and references
 vdd vdd 0 {vdd}
-vddc vddc 0 {vdd}
-ven en 0 {vdd}
+ven enin 0 {vdd}
+ren enin en 100
+xrefs v vref kw_refs
+ith ith 0 {ith_host}
 
-* A - B steps by 1 mV at 9 us, after ZERO has fallen at every corner
-vd d 0 pwl(0 0 9u 0 9.001u 1m)
+* quiet antenna
+rant ant 0 50
 
-* detector outputs A and B: 830 ohm and 0.1 pF each around V
-vcm cm 0 {v_host}
-ea a cm d 0 0.5
-eb b cm d 0 -0.5
-ra a inp 830
-rb b inn 830
-ca inp 0 0.1p
-cb inn 0 0.1p
-
-* IB sink of kw_core and the host's threshold current
-iib ib 0 20u
-iith ith 0 {ith_host}
-
-xbb inp inn outp outn ith ib en zero vdd 0 kw_bb
-czero zero 0 0.3p
-
-* comparator inputs as the load, held in reset
+* kw_core_env with the comparator on the baseband as in kw_rx, its clock held low; kw_core
+* at the top level, so that xcore.xdet.da is renamed for the extracted core
+xmatch ant rfin 0 kw_match
+xlna rfin rf iblna en zero vg vdd 0 kw_lna
+xcore rf outa outb vg vg pg pg v vref iblna ibbb 0 0 0 0 en vdd 0 kw_core
+xbb outa outb outp outn ith ibbb en zero vdd 0 kw_bb
 rclk clk 0 1k
-xcmp outp outn clk en dout vddc 0 kw_cmp
+xcmp outp outn clk en dout vdd 0 kw_cmp
+
+* A - B steps by 1 mV at 1 us. EN is high in the operating point, where the delay capacitor
+* is open and ZERO is already low. The step is a current between the detector's drains, so
+* it passes the detector's own output pole; gstep is set to one over the detector's
+* transresistance before the transient.
+vd d 0 ac 1 pwl(0 0 1u 0 1.001u 1m)
+gstep xcore.xdet.db xcore.xdet.da d 0 0.1m
 
 .control
 set num_threads=1
-save v(d) v(outp) v(outn) v(zero)
-tran 1n 18u 0 2n
-linearize v(d) v(outp) v(outn) v(zero)
-let ab = v(d)
+save v(outa) v(outb) v(outp) v(outn) v(zero)
+
+ac lin 1 1k 1k
+let transresistance = mag(v(outa) - v(outb))/@gstep[gain]
+alter @gstep[gain] = 1/transresistance
+print transresistance
+
+tran 1n 10.1u 0 2n
+linearize v(outa) v(outb) v(outp) v(outn) v(zero)
+let ab = v(outa) - v(outb)
 let cmp = v(outp) - v(outn)
 let zero = v(zero)
 set wr_singlescale

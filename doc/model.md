@@ -15,11 +15,11 @@ model.json in its folder, from which the datasheet's plots are drawn.
 |---|---|---|
 | RF gain from the antenna's EMF/2 to the detector input, NF | .ac and .noise at 400 MHz, match and preamp into the detector | benches/nf.sp |
 | detector curve A - B against RF amplitude | a transient at each of -64, -61, -58 and -50 dBm, the tone for 0.6 us and A - B read over its last 0.3 us | benches/model/level.sp |
-| trip point at A - B, baseband gain and pole | .op and .ac of kw_bb with the comparator as its load | benches/bbtrip.sp |
-| noise at A - B from 1 kHz, and the noise frozen when ZERO falls | .noise of the receiver, quiet antenna | benches/cmpnoise.sp |
+| trip point at A - B, baseband gain and pole | .op and .ac of match, preamp, kw_core, kw_bb and the comparator, the pole from a current between the detector's drains | benches/bbtrip.sp |
+| noise at A - B from 1 kHz, and the noise frozen when ZERO falls | .noise of the receiver, quiet antenna; the frozen part across both C_c with ZERO held high, from 10 Hz | benches/cmpnoise.sp |
 | comparator noise | .noise of kw_cmp's preamp with the latch in reset, its own devices' shares | benches/model/cmpown.sp |
 | chain offset after zeroing | 8 mismatch samples (seeds 1 to 8) of the offset deck | benches/offset.sp |
-| pulse response | a 1 mV step at A - B after the zeroing, kw_bb and kw_cmp | benches/model/step.sp |
+| pulse response | a 1 mV step at A - B after the zeroing, from a current between the detector's drains, with match, preamp, kw_core, kw_bb and kw_cmp | benches/model/step.sp |
 
 The detector is taken as A - B = k2 S^2 + k4 S^4 for an RF amplitude S, fitted on the three
 weak levels (-64, -61 and -58 dBm). The -50 dBm level of the same transient is not used in
