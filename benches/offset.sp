@@ -38,12 +38,13 @@ xzinvn zerob zero 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 * the switches' charge and the release.
 .ic v(xbb.dly)={0.4*vdd}
 
-* A - B: 5 mV on top of the detector's own offset while ZERO is high, then a ramp of 6 uV
-* per clock from 0.15 mV to 0.75 mV above it (2 us to 14.5 us). It is a current between the
+* A - B: 5 mV on top of the detector's own offset while ZERO is high, then a ramp of 12 uV
+* per clock from 0.15 mV to 0.75 mV above it (2 us to 8.25 us). It is a current between the
 * detector's drains, and gd is set to one over the detector's transresistance before the
-* transient.
+* transient. The trip is read to 6 uV either way, which adds 3.5 uV rms to a spread of
+* about 40 uV a sample and halves the ramp's run time.
 .param offset=5m
-vd d 0 ac 1 PWL(0 {offset} 1.5u {offset} 1.6u {offset + 0.15m} 2u {offset + 0.15m} 14.5u {offset + 0.75m})
+vd d 0 ac 1 PWL(0 {offset} 1.5u {offset} 1.6u {offset + 0.15m} 2u {offset + 0.15m} 8.25u {offset + 0.75m})
 gd xcore.xdet.db xcore.xdet.da d 0 0.1m
 
 .control
@@ -55,7 +56,7 @@ let transresistance = mag(v(outa) - v(outb))/@gd[gain]
 alter @gd[gain] = 1/transresistance
 print transresistance
 
-tran 0.5n 14.6u 0 5n
+tran 0.5n 8.35u 0 5n
 let ab = v(outa) - v(outb)
 let cmp = v(outp) - v(outn)
 let zero = v(zero)

@@ -43,6 +43,10 @@ cdout dout 0 20f
 xzinvp zerob zero vddb vddb sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 xzinvn zerob zero 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 
+* Trapezoidal integration at a 100 ps maximum step, as in the chain deck: gear damps the
+* 400 MHz carrier at that step, while trap keeps its amplitude
+.options method=trap
+
 .control
 set num_threads=1
 save v(dout) v(xrx.cmpp) v(xrx.cmpn) v(clk) v(env) v(zero) v(pos)
@@ -50,7 +54,7 @@ save v(dout) v(xrx.cmpp) v(xrx.cmpn) v(clk) v(env) v(zero) v(pos)
 * until the end of the first whole word that starts 10 us after EN rises
 let first = lag + 8e-6*ceil((11.5e-6 - lag)/8e-6)
 let tstop = first + 8.1e-6
-tran 1n $&tstop 0 50p
+tran 1n $&tstop 0 100p
 
 linearize v(dout) v(xrx.cmpp) v(xrx.cmpn) v(clk) v(env) v(zero) v(pos)
 let dout = v(dout)
