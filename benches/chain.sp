@@ -1,4 +1,4 @@
-* chain: the wake-up word through the board match into kw_rx, from its enabled operating point
+* chain: the wake-up word through the board match into kw_rx, from the release of its zeroing
 .include $ROOT/spice/kw_board.spice
 .include $ROOT/spice/kw_rx.spice
 .param pdbm=-50
@@ -53,6 +53,13 @@ rtestin testin 0 50
 * receiver, self-test off
 xrx rfin testin ant dout clk en zero v vref ith 0 0 vdd 0 kw_rx
 
+* zeroing at the start
+* The operating point is solved with kw_bb's delay node held under the trip of its sensing
+* inverter, so ZERO is high and the switches charge C_c. The inverter trips at vdd/3 + 0.11 V
+* within 7 mV at the four corners, so the node starts 18 to 27 mV under it and ZERO falls
+* 0.24 to 0.57 us into the run, in time for the release to settle before the first decision.
+.ic v(xrx.xbb.dly)={vdd/3 + 0.085}
+
 * DOUT and ZERO each into one logic input, DOUT with 20 fF
 xinvp doutb dout vddb vddb sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 xinvn doutb dout 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
@@ -62,21 +69,24 @@ xzinvn zerob zero 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 
 .control
 set num_threads=1
-save v(dout) v(xrx.cmpp) v(xrx.cmpn) v(clk) v(env) i(vdd)
+save v(dout) v(xrx.cmpp) v(xrx.cmpn) v(clk) v(env) v(zero) i(vdd)
 tran 1n 10.1u 0 50p
+let tran_points = length(time)
+print tran_points
 meas tran ivdd avg i(vdd) from=1u to=10u
 let power_mw = -1000*vsupply*ivdd
 print power_mw
 
-* bits, decisions and margin are read by the post script from a 1 ns grid
-linearize v(dout) v(xrx.cmpp) v(xrx.cmpn) v(clk) v(env)
+* the release, bits, decisions and margin are read by the post script from a 1 ns grid
+linearize v(dout) v(xrx.cmpp) v(xrx.cmpn) v(clk) v(env) v(zero)
 let dout = v(dout)
 let cmpp = v(xrx.cmpp)
 let cmpn = v(xrx.cmpn)
 let clk = v(clk)
 let env = v(env)
+let zero = v(zero)
 set wr_singlescale
 set wr_vecnames
-wrdata chain.dat dout cmpp cmpn clk env
+wrdata chain.dat dout cmpp cmpn clk env zero
 .endc
 .end

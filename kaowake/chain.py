@@ -13,6 +13,21 @@ BIT_PERIOD = 500e-9
 CLOCK_PERIOD = 125e-9
 DOUT_SETTLE = 60e-9
 
+# the comparator inputs settle within this time after ZERO falls (startup_release)
+RELEASE_SETTLE = 0.5e-6
+
+
+def zero_fall(time, zero, vdd, first_decision):
+    """Instant at which ZERO falls, which must leave the release time to settle before the first decision."""
+    if zero[0] < vdd / 2:
+        raise measure.MeasureError("ZERO is low at the start, so the run holds no release")
+    falls = measure.falling_crossings(time, zero, vdd / 2)
+    if falls.size == 0:
+        raise measure.MeasureError("ZERO never falls")
+    if falls[0] > first_decision - RELEASE_SETTLE:
+        raise measure.MeasureError(f"ZERO falls at {1e6 * falls[0]:.3f} us, too late to settle before the first decision")
+    return float(falls[0])
+
 
 def figures(columns, vdd):
     time = columns["time"]
@@ -23,8 +38,10 @@ def figures(columns, vdd):
     if clock_edges.size == 0:
         raise measure.MeasureError("the clock never rises")
     edges = measure.decision_times(len(bits), START, BIT_PERIOD, CLOCK_PERIOD, clock_edges[0])
+    released = zero_fall(time, columns["zero"], vdd, edges[0])
     difference = columns["cmpp"] - columns["cmpn"]
     return {
+        "zero_fall_us": 1e6 * released,
         "bit_errors": measure.bit_errors(time, columns["dout"], bits, edges, DOUT_SETTLE, vdd),
         "margin_mv": 1e3 * measure.decision_margin(time, difference, bits, edges),
     }
@@ -38,7 +55,7 @@ def main(argv=None):
     if not args.vdd > 0:
         print("chain: no supply voltage given", file=sys.stderr)
         return 2
-    columns = ("time", "dout", "cmpp", "cmpn", "clk", "env")
+    columns = ("time", "dout", "cmpp", "cmpn", "clk", "env", "zero")
     return measure.report("chain", lambda: figures(measure.read_columns(args.data, columns), args.vdd))
 
 

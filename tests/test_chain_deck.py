@@ -60,3 +60,9 @@ def test_clock_period_matches_decision_timing():
     assert si(deck_param("clkdelay")) < chain.CLOCK_PERIOD
     assert si(values[6]) == pytest.approx(chain.CLOCK_PERIOD)
     assert chain.DOUT_SETTLE < chain.CLOCK_PERIOD
+
+
+def test_deck_starts_in_the_zeroing_and_writes_zero():
+    text = deck_text()
+    assert re.search(r"^\.ic v\(xrx\.xbb\.dly\)=\{[^}]*vdd[^}]*\}$", text, re.MULTILINE)
+    assert re.search(r"^wrdata chain\.dat .*\bzero$", text, re.MULTILINE)

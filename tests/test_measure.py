@@ -99,9 +99,9 @@ def chain_file(path, flip=None, swap=False):
     positive, negative = 0.3 + difference / 2, 0.3 - difference / 2
     if swap:
         positive, negative = negative, positive
-    rows = "\n".join(f"{t:.6e} {d:.4f} {p:.6f} {n:.6f} {c:.3f} {e:.1f}" for t, d, p, n, c, e in
-                     zip(time, columns["dout"], positive, negative, columns["clk"], columns["env"]))
-    return write(path, " time dout cmpp cmpn clk env\n" + rows + "\n")
+    rows = "\n".join(f"{t:.6e} {d:.4f} {p:.6f} {n:.6f} {c:.3f} {e:.1f} {z:.3f}" for t, d, p, n, c, e, z in
+                     zip(time, columns["dout"], positive, negative, columns["clk"], columns["env"], columns["zero"]))
+    return write(path, " time dout cmpp cmpn clk env zero\n" + rows + "\n")
 
 
 def test_chain_main_known_answers(tmp_path, capsys):
@@ -250,7 +250,7 @@ def test_envelope_bits_read_at_bit_middles():
         measure.envelope_bits(time, envelope, 5, 1e-6, 0.5e-6)
 
 
-def chain_columns(word_bits, vdd=1.2, clock_delay=1e-9, invert=False):
+def chain_columns(word_bits, vdd=1.2, clock_delay=1e-9, invert=False, zero_fall=0.4e-6):
     time = np.arange(0, 10.1e-6, 1e-9)
     envelope = np.zeros_like(time)
     for index, bit in enumerate(word_bits):
@@ -266,7 +266,7 @@ def chain_columns(word_bits, vdd=1.2, clock_delay=1e-9, invert=False):
         dout[(time >= edge + 5e-9) & (time < edge + 125e-9)] = vdd * level
         difference[(time >= edge - 100e-9) & (time < edge + 20e-9)] = 4e-3 if bit else -3e-3
     return {"time": time, "dout": dout, "cmpp": difference, "cmpn": np.zeros_like(time),
-            "clk": clock, "env": envelope}
+            "clk": clock, "env": envelope, "zero": np.where(time < zero_fall, vdd, 0.0)}
 
 
 def test_chain_figures_read_word_from_envelope_and_clock():
@@ -274,6 +274,7 @@ def test_chain_figures_read_word_from_envelope_and_clock():
     results = chain.figures(chain_columns(bits), 1.2)
     assert results["bit_errors"] == 0
     assert results["margin_mv"] == pytest.approx(3.0)
+    assert results["zero_fall_us"] == pytest.approx(0.4, abs=0.002)
     inverted = chain.figures(chain_columns(bits, invert=True), 1.2)
     assert inverted["bit_errors"] == len(bits)
     late = chain.figures(chain_columns(bits, clock_delay=94e-9), 1.2)
@@ -287,3 +288,12 @@ def test_chain_figures_fail_without_a_word():
     columns["clk"] = np.zeros_like(columns["time"])
     with pytest.raises(measure.MeasureError):
         chain.figures(columns, 1.2)
+
+
+def test_chain_figures_fail_without_a_timely_release():
+    bits = measure.word_bits(0xB2C6)
+    # the first decision is at 1.376 us, so ZERO must fall by 0.876 us
+    assert chain.figures(chain_columns(bits, zero_fall=0.87e-6), 1.2)["bit_errors"] == 0
+    for fall in (0.0, 0.9e-6, 20e-6):
+        with pytest.raises(measure.MeasureError):
+            chain.figures(chain_columns(bits, zero_fall=fall), 1.2)
