@@ -42,8 +42,10 @@ The trip follows vdd/3 + 0.11 V within 7 mV at the four corners, which is why th
 is written from the corner's supply. A fraction of vdd alone would leave ff_cold
 within a few millivolts of the trip or ss_cold late. With 40 mismatch seeds of the
 inverter alone at tt the trip has a sigma of 3.4 mV (0.501 to 0.515 V), so the start
-lies 6.5 sigma under it in chain_mismatch's samples. The chain's own mismatch samples were
-not run here.
+lies 6.5 sigma under it in chain_mismatch's samples. The first two of those samples
+(`signoff sim signoff/kaowake.toml chain --corner tt --samples 2 --at pdbm=-50` on 71ad80c)
+released ZERO at 0.379 and 0.336 us and sliced the word with no bit error, margin_mv
+3.663 and 3.629 against 3.631 without mismatch. The other six were not run here.
 
 ## What the release leaves
 
@@ -88,3 +90,5 @@ and chain58 with `--corner ss_hot` and `--corner tt`, for each deck, kw_core ext
 (capacitance only) and the other cells' schematics, one core a run, with six to eight
 simulations sharing the eight cores. The 2 us runs are the same deck cut at 2 us, at
 -50 dBm. The full word was not run at ss_cold and ff_cold, nor at -20 dBm (chain_strong).
+The deck was committed as 71ad80c after these runs with its comment reworded, and the
+run at tt without mismatch on 71ad80c gave the same figures as before it.
