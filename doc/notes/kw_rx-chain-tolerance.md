@@ -14,14 +14,14 @@ compare:
 
 Runs: `signoff sim` of bench chain at tt (`--samples 0 --at pdbm=-50`) and of bench
 chain58 at ss_hot and at tt (-58 dBm), on 34299b3's circuits with the chain deck of this
-change, kw_core extracted (capacitance only) and the other cells' schematics, one core
-a run. The variants of one bench and corner started together. Six to eight simulations
-shared the eight cores throughout (6.8 on average over the ss_hot runs and 6.7 over the
-tt runs at -58 dBm, sampled once a minute). Wall time is the run folder's run.log time
-less its run.sp time. A repeat of the deck as it stands at tt and -50 dBm (71ad80c, three
-runs side by side while about twelve simulations shared the machine) took 1,881 s
-against 1,864 s, so the load moved the wall time by about 1%. The lowest one is the smallest comparator input difference at the
-decision of a one.
+change, kw_core extracted (capacitance only) and the other cells' schematics, one core a
+run. The variants of one bench and corner started together. Six to eight simulations
+shared the eight cores throughout (6.8 on average over the ss_hot runs and 6.7 over the tt
+runs at -58 dBm, sampled once a minute). Wall time is the run folder's run.log time less
+its run.sp time. A repeat of the deck as it stands at tt and -50 dBm (71ad80c, three runs
+side by side while about twelve simulations shared the machine) took 1,881 s against 1,864
+s, so the load moved the wall time by about 1%. The lowest one is the smallest comparator
+input difference at the decision of a one.
 
 | Variant | Bench, corner | RF (dBm) | bit_errors | margin_mv | Lowest one (mV) | Points | Wall time (s) |
 |---|---|---|---|---|---|---|---|
