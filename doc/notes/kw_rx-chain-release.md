@@ -3,9 +3,9 @@
 The chain deck (benches/chain.sp, benches chain and chain58) now starts inside the
 zeroing. Its operating point is solved with kw_bb's delay node, xrx.xbb.dly, held by an
 `.ic` at vdd/3 + 0.085 V, under the trip of the sensing inverter MS1/MS2. In that state
-ZERO is high, the switches hold the comparator inputs at the references, the preamp is
-blanked, C_c is charged to what the baseband gives with the preamp blanked, and the delay
-ladder carries its charging current. When the transient starts, the node is let go and
+ZERO is high, the preamp is blanked, the switches hold the comparator inputs at the
+references, so C_c holds what the baseband gives in that state, and the delay ladder
+carries its charging current. When the transient starts, the node is let go and
 rises through the ladder at its own rate, and ZERO falls 0.24 to 0.57 us into the run.
 
 The chain, chain58, chain_strong and chain_mismatch runs therefore see what a release
@@ -28,7 +28,8 @@ its real edge. An `.ic` on the inner nodes would change nothing and is not used.
 
 The trip and the time constant come from a small deck of the inverter and the ladder
 alone (the trip is the input at which ZA crosses vdd/2; the time constant is the 63% rise
-of CD from 0 V). The fall of ZERO is from the chain runs.
+of CD from 0 V). The fall of ZERO is from the chain runs at tt and ss_hot and from the
+2 us runs at ss_cold and ff_cold (below).
 
 | Corner | vdd (V) | Trip (V) | Start (V) | Under the trip (mV) | Ladder RC (us) | ZERO falls (us) |
 |---|---|---|---|---|---|---|
@@ -41,8 +42,10 @@ The trip follows vdd/3 + 0.11 V within 7 mV at the four corners, which is why th
 is written from the corner's supply. A fraction of vdd alone would leave ff_cold
 within a few millivolts of the trip or ss_cold late. With 40 mismatch seeds of the
 inverter alone at tt the trip has a sigma of 3.4 mV (0.501 to 0.515 V), so the start
-lies 6.5 sigma under it in chain_mismatch's samples. The chain's own mismatch samples were
-not run here.
+lies 6.5 sigma under it in chain_mismatch's samples. The first two of those samples
+(`signoff sim signoff/kaowake.toml chain --corner tt --samples 2 --at pdbm=-50` on 71ad80c)
+released ZERO at 0.379 and 0.336 us and sliced the word with no bit error, margin_mv
+3.663 and 3.629 against 3.631 without mismatch. The other six were not run here.
 
 ## What the release leaves
 
@@ -56,9 +59,11 @@ off until 2 us). The first decision is at 1.376 us.
 | ff_cold, 2 us | 0.239 | -3.298 | 337 | 0.385 | -3.406 | -3.385 |
 | ss_hot, chain58 | 0.384 | -3.981 | 359 | 0.365 | -4.045 | -4.031 |
 
-The kick is a few hundred millivolts for some tens of nanoseconds, the unblanking step
-described in doc/notes/kw_rx-startup-release-kick.md. At the first decision the inputs
-are within 0.04 mV of where they are half a microsecond later.
+The kick is the unblanking step described in the note "Start-up: the release's kick read
+as A - B settling after ZERO". It peaks within the first clock period after the fall
+(78 mV at the first clock instant at tt, 17 mV at the second) and is within 0.5 mV by
+the fourth. At the first decision the inputs are within 0.04 mV of where they are half a microsecond
+later.
 
 ## Margins before and after
 
@@ -72,16 +77,18 @@ instants, as the post script reads it: the first zero and the lowest one.
 | chain58, ss_hot | -58 | 0 | 3.836 | -3.836 | 4.204 | 0 | 3.982 | -4.006 | 4.080 |
 | chain58, tt | -58 | 0 | 3.452 | -3.452 | 16.996 | 0 | 3.631 | -3.648 | 16.839 |
 
-At the enabled operating point the coupled nodes sat where the leaks hold them against
-the comparator's input current, 0.17 mV (tt) above the level that the switches store.
-After the release every decision starts from the stored level, so each bit reads about
-0.2 mV lower than before: the zeros gain that much and the ones lose it. margin_mv is set
+At the enabled operating point the comparator inputs sat at the leaks' DC level, 0.18 mV
+above the level that the switches store (-3.452 against -3.627 mV at tt). After the
+release every decision starts from the stored level, so each bit reads 0.12 to 0.20 mV
+lower than before: the zeros gain that much and the ones lose it. margin_mv is set
 by the zeros in both decks and rose. The ones at -58 dBm and ss_hot lost 3% of their
 distance from the trip (4.204 to 4.080 mV), which is the margin that the wake rate
 depends on.
 
-Runs: `signoff sim signoff/kaowake.toml chain --corner tt --samples 0 --at pdbm=-50`
-and `... chain58 --corner ss_hot` (and `--corner tt`), kw_core extracted (capacitance only), the other
-cells' schematics, one core each, with six to eight simulations sharing the eight cores.
-The 2 us runs are the same deck cut at 2 us. chain_mismatch, chain_strong and the
-corners ss_cold and ff_cold were not run for the full word.
+Runs: `signoff sim signoff/kaowake.toml chain --corner tt --samples 0 --at pdbm=-50`,
+and chain58 with `--corner ss_hot` and `--corner tt`, for each deck, kw_core extracted
+(capacitance only) and the other cells' schematics, one core a run, with six to eight
+simulations sharing the eight cores. The 2 us runs are the same deck cut at 2 us, at
+-50 dBm. The full word was not run at ss_cold and ff_cold, nor at -20 dBm (chain_strong).
+The deck was committed as 71ad80c after these runs with its comment reworded, and the
+run at tt without mismatch on 71ad80c gave the same figures as before it.
