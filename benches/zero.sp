@@ -30,8 +30,9 @@ xzinvn zerob zero 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 .control
 set num_threads=1
 save v(en) v(zero)
-* a largest step of 20 ns, since the RC delay is slow and the edges set their own steps
-tran 2n 20u 0 20n
+* The largest step stays at the 2 ns print step: at 20 ns the run stopped at ff_cold with
+* a time step too small at 5.08 us, just after ZERO fell
+tran 2n 20u
 let vhalf = vecmax(v(en))/2
 meas tran zero_at when v(zero)=vhalf fall=1 from=0.6u
 meas tran again_at when v(zero)=vhalf fall=1 from=11.6u

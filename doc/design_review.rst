@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reading and hand calculation
 against the specification and the locked limits. Two later cases came from a second
-reading of the plan, and cases 13 to 16 from the review of the AC-coupled decision. The table keeps each case that held, what was changed, and the
+reading of the plan, cases 13 to 16 from the review of the AC-coupled decision, and cases
+17 to 21 and 26 from a reading of the landed benches and the run's cost. The table keeps each case that held, what was changed, and the
 bench or run that now watches it. Bench names are those of ``signoff/kaowake.toml``;
 a row marked pending is still on ``signoff/pending`` with its figure.
 
@@ -37,7 +38,8 @@ a row marked pending is still on ``signoff/pending`` with its figure.
        detector's conversion gain follows mobility and is lowest at ss_hot.
      - high
      - Every budget is held at its worst corner. The detector bench runs at every corner.
-     - ``det`` bench: ``det_rf`` (RF at the detector input, pending) at every corner.
+     - ``model`` bench's -58 dBm run: ``det_rf`` (RF at the detector input, pending) at
+       every corner; ``det`` bench at the crossings (``make crossings``).
    * - 4
      - At the planned areas the 3 sigma offset at A - B equals the output at -58 dBm.
      - high
@@ -135,7 +137,8 @@ a row marked pending is still on ``signoff/pending`` with its figure.
        decision no longer has to clear the detector's offset. V went to 150 mV and the
        loads to eight units of 1.72/1 a side (doc/notes/kw_det-conversion-attempts.md),
        and the spread is explained in doc/notes/kw_det-conversion-spread.md.
-     - ``det`` bench: ``det_out`` at every corner and at the crossings; ``op`` bench:
+     - ``model`` bench's -58 dBm run: ``det_out`` at every corner; ``det`` bench at the
+       crossings (``make crossings``); ``op`` bench:
        ``op_edge``; ``load_error_mismatch``.
    * - 15
      - An offset estimate for a coupling at the baseband input omitted the baseband's
@@ -157,3 +160,66 @@ a row marked pending is still on ``signoff/pending`` with its figure.
      - ``zero`` bench: ``zero_delay`` and ``zero_restart`` (EN low for 1 us between two
        starts); ``startup`` bench: ``startup_zero_lead`` and ``startup_release``, which
        fail when the comparator inputs settle after ZERO falls.
+   * - 17
+     - The frozen noise was the whole band at the comparator inputs with the zeroing
+       switches open and the preamp running, plus a hand kT/C (100 uV at tt, 137 uV at
+       ss_cold). While ZERO is high the coupling capacitors load the baseband, so the
+       band is far narrower, and the model counted this term at 3 sigma.
+     - high
+     - ``cmpnoise`` holds ZERO high (delay node at 0 V, the operating point checked for
+       ZERO high and the cascode off) and reads the noise across both C_c from 10 Hz,
+       referred to A - B by the passband gain of the same deck, with no hand term: 57.0 uV
+       at tt and 74.3 uV at ss_cold (doc/notes/kw_rx-frozen-noise.md).
+     - ``cmpnoise`` bench: ``cmp_noise_frozen`` (pending) at every corner; the model's
+       rates take it.
+   * - 18
+     - bbtrip, offset, the model's step and comparator-noise decks and zero drove kw_bb from
+       an ideal source behind 830 ohm and an ideal 20 uA IB, so the trip, gain, pole,
+       offset and pulse response missed the detector's output pole and its real bias.
+     - medium
+     - These decks place the match, preamp, kw_core and kw_bb as kw_core_env wires them,
+       with kw_cmp on the outputs, and drive a current between the detector's drains
+       (doc/notes/kw_bb-benches-on-detector.md). bbtrip prints the detector's pole, the
+       baseband's own pole and the two together.
+     - ``bbtrip``: ``bb_trip``, ``bb_pole_low``, ``bb_pole_high`` and their crossings;
+       ``offset``: ``chain_offset``; the model's ``isi_pct`` and ``model_isi``.
+   * - 19
+     - The attenuator's shunt units sit near Vds = 0 while MR is tuned at Vds = V, so the
+       attenuation follows mobility, and no mismatch run covered it.
+     - medium
+     - A project row with 8 mismatch samples at tt. In ``signoff sim`` at tt on commit
+       b82de95 the samples gave 39.48 to 39.62 dB (sigma 0.04 dB) against 38.5 to 41.5 dB.
+       The hot crossings stay in ``make crossings``, which was not run again here.
+     - ``att`` bench: ``attenuation_mismatch``; ``make crossings`` (doc/crossings.md).
+   * - 20
+     - The chain started from its enabled operating point, where C_c held the exact DC
+       difference, so the chain and its mismatch samples never saw the switches' charge
+       or the kick of the release.
+     - medium
+     - The chain's operating point holds kw_bb's delay node under the trip of its sensing
+       inverter, so the run starts zeroed and ZERO falls 0.24 to 0.57 us into it
+       (doc/notes/kw_rx-chain-release.md). The post script prints ``zero_fall_us`` and
+       refuses a run whose release cannot settle before the first decision.
+     - ``chain``: ``chain_typical``, ``chain_corners``, ``chain_mismatch``; ``chain58``.
+   * - 21
+     - The pending list gave the self-test's reason against CI's 120 minutes, while the
+       specification aims at 30, and nothing recorded what the whole run cost.
+     - low
+     - ``python3 -m kaowake.runcost`` (``make cost``, and at the end of ``make test``)
+       prints each run's wall time and the sum in core-minutes; a pending row (``ci_time``)
+       stands while the whole run exceeds 30 minutes on 8 cores, and the self-test's reason
+       is given against it.
+     - signoff/pending, printed by CI; doc/notes/run-cost.md.
+   * - 26
+     - The whole run cost about 860 core-minutes, so it could not finish in CI's 120
+       minutes on a 2-core machine, and a merge that needs the same four nets keeps most
+       instances of the extracted core.
+     - medium
+     - A merged copy of the extracted core (37 MOS for 182, mirrored units merged either
+       way round, doc/notes/kw_core-reduced-netlist.md), trapezoidal integration at
+       100 ps for the chain, wake and blank decks (doc/notes/kw_rx-chain-tolerance.md),
+       the det row from the model's own -58 dBm run, the long rows at their bounding
+       corners with every corner in ``make long``, and a shorter offset run.
+     - ``make cost`` after each whole run; ``load_error_mismatch`` on the merged copy;
+       the ``ci_time`` pending row.
+

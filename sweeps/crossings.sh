@@ -6,10 +6,8 @@ cd "$(dirname "$0")/.."
 
 jobs=${JOBS:-4}
 out=build/crossings
-rm -rf "$out"
-mkdir -p "$out"
 . sweeps/source.sh
-record_source "$out/SOURCE"
+start_sweep "$out"
 
 {
   for corner in ss_cold_high ff_hot_low ss_bcs_hot ff_wcs_cold; do

@@ -6,10 +6,8 @@ cd "$(dirname "$0")/.."
 
 jobs=${JOBS:-4}
 out=build/long
-rm -rf "$out"
-mkdir -p "$out"
 . sweeps/source.sh
-record_source "$out/SOURCE"
+start_sweep "$out"
 
 {
   echo "wake tt"

@@ -7,3 +7,10 @@ record_source() {
   mkdir -p "$(dirname "$1")"
   echo "$commit" >"$1"
 }
+
+# start_sweep DIR empties DIR for a sweep's logs and records the commit in DIR/SOURCE
+start_sweep() {
+  rm -rf "$1"
+  mkdir -p "$1"
+  record_source "$1/SOURCE"
+}

@@ -37,8 +37,8 @@ The offset ramp and the model's step are written in volts at A - B, as before. A
 between the drains (gd, gstep) turns that voltage into a current. Before the transient,
 an .ac at 1 kHz reads the detector's transresistance (A - B per ampere between the
 drains, 3.2 to 3.4 kohm in the two samples at tt) and the deck sets the VCCS to its
-inverse. The ramp keeps its resolution and span (6 uV per clock from 0.15 mV to 0.75 mV
-above the stored level), and offset.py reads A - B itself. The model bench divides the
+inverse. The ramp keeps its span (0.15 mV to 0.75 mV above the stored level), and offset.py
+reads A - B itself. The model bench divides the
 step response by the step of A - B read from its record (1 mV within the small-signal
 error), since A - B now reaches it through the detector's pole.
 
@@ -50,7 +50,8 @@ inverter's threshold (in a scratch deck of kw_bb alone, 0.45 of the supply left 
 in the operating point at all four corners). The operating point thus holds ZERO high
 and C_c at the zeroed level, and the run keeps the switches' charge, the release of the
 preamp's blanking and the release kick. A step of 0.15 mV follows at 1.5 us and the ramp runs from 2 us to 14.5 us, so a
-run is 14.6 us where it was 21.6 us. offset.py requires ZERO to fall at least 1 us before
+run is 14.6 us where it was 21.6 us. (The ramp was later made 12 uV per clock, from 2 us
+to 8.25 us, see "The ramp at 12 uV per clock" below.) offset.py requires ZERO to fall at least 1 us before
 the ramp and prints the instant (zero_fall_us).
 
 ZERO's fall with that preset, from short runs of the deck's first 1.5 us (kw_core
@@ -118,13 +119,15 @@ The ff_cold trip point is 0.367 mV, 1% over bb_trip's lower limit of 0.363 mV.
 pole_mhz is now taken from the drains' current, so it holds the detector's output pole
 (det_pole_mhz, 9.2 to 11.2 MHz at the four corners) as well as the baseband's. It is 3.31
 to 3.72 MHz, and bb_pole_low (4 MHz or more) and bb_pole_low_crossing (3.23 MHz at
-ss_cold with 1.32 V) are missed at every corner run. The bench also prints each pole on
-its own: det_pole_mhz from the drains to A - B, and bb_pole_mhz from A - B to the
-comparator inputs with the detector as the source (4.14 to 4.70 MHz, 4.12 MHz at ss_cold
-with 1.32 V). Two poles of 4 MHz give 2.6 MHz together, so bb_pole_low on pole_mhz and
-the second pole of 4 MHz or more that revision 3 plans ahead of the baseband cannot both
-hold as written. The leaks and the ZERO delay do not depend on the detector and stay
-within 0.1% and 3 ns.
+ss_cold with 1.32 V) would miss at every corner run if they read it. The bench also
+prints each pole on its own: det_pole_mhz from the drains to A - B, and bb_pole_mhz from
+A - B to the comparator inputs with the detector as the source (4.14 to 4.70 MHz, 4.12 MHz
+at ss_cold with 1.32 V). The plan holds two poles of 4 MHz or more, the detector's and the
+baseband's own, and two poles of 4 MHz give 2.6 MHz together, so the pole rows
+(bb_pole_low, bb_pole_high and their crossings) read bb_pole_mhz, the baseband's own pole
+with its real source, and pole_mhz stays printed for the chain's band. The pulse response
+that the model takes from the drains holds both poles, so model_isi judges them together.
+The leaks and the ZERO delay do not depend on the detector and stay within 0.1% and 3 ns.
 
 ## The model at tt
 
@@ -197,3 +200,16 @@ core, so the machine's load moves these figures by a third.
   unchanged, ngspice took the two paths for new nodes joined only by the test source, and
   the offset and step runs found no operating point. Fix: the runner renames the paths
   into a flat cell as signoff does.
+
+## The ramp at 12 uV per clock
+
+Each offset run still took 4 to 6 minutes on the extracted core, and the whole run holds
+72 of them (20 samples at tt and at ss_hot for chain_offset, and 8 at each corner for the
+model). The ramp now climbs 12 uV per clock over the same span, from 2 us to 8.25 us, and
+the run ends at 8.35 us. The trip is then read to 6 uV either way, which adds 3.5 uV rms to
+a spread of 40 to 50 uV a sample and lengthens the 3 sigma figure by well under 1%. Two
+samples at tt on the merged copy of the extracted core (`signoff sim signoff/kaowake.toml
+offset --corner tt --samples 2 -j 2`, commit 61c8e1a's deck before it was committed) took
+103 s each, with zero_fall_us 0.43 and 0.47 us and kick_uv 2.1 and 2.4 uV. Their offsets
+(-0.061 and -0.025 mV) are other draws than the samples above, because the merged copy
+holds fewer instances.

@@ -50,4 +50,32 @@ distance from the trip), where they set margin_mv and took it down by 1.8%. The 
 figure stays within 2%, but the ones at ss_hot and -58 dBm are the weakest decisions of
 the receiver, and 4% of their margin is not worth 7% of run time.
 
-Kept: neither. The deck keeps the global reltol and its 50 ps maximum step.
+Neither was kept.
+
+## Trapezoidal integration at 100 ps
+
+Gear's loss at 100 ps is numerical damping of the carrier, which the trapezoidal rule does
+not have. A deck-level `.options method=trap` with the 100 ps maximum step (t100) was run
+against the deck with gear at 50 ps (g50), both on the merged copy of the extracted core
+(doc/notes/kw_core-reduced-netlist.md) and the other cells' schematics, bench chain at
+-58 dBm (`signoff sim` with `--at pdbm=-58`), on the deck of this note with the one line
+and the step changed, each pair started together, seven to ten simulations on the eight
+cores:
+
+| Variant | Corner | RF (dBm) | bit_errors | margin_mv | Points | Wall time (s) |
+|---|---|---|---|---|---|---|
+| g50 | ss_hot | -58 | 0 | 3.9815 | 204,520 | 1,127 |
+| t100 | ss_hot | -58 | 0 | 3.9819 | 104,102 | 560 |
+| g50 | tt | -58 | 0 | 3.6307 | 205,140 | 1,062 |
+| t100 | tt | -58 | 0 | 3.6301 | 104,540 | 581 |
+
+The decisions are the same and the margins agree within 0.02%, with the ones setting the
+margin at ss_hot, in half the time. The chain deck now runs trap at 100 ps, and so do the
+wake deck (the same receiver and carrier; its rows were not compared on their own) and the
+blank deck. The blank deck at ss_cold with trap at 100 ps gave open_mv 48.559, leak_mv
+1.0201e-4, blank_db 113.55 and release_uv 5.9345 in 139 s, against 48.700, 1.0232e-4,
+113.55 and 5.9324 with gear at 25 ps in 1,412 s (Magic's unmerged core for the latter);
+gear at 100 ps there read open_mv 43.23, 11% low. The model's level deck, which gives the
+det_out row, stays at gear and 25 ps: trap at 100 ps moved det_mv at ss_hot by 0.8%
+(0.99936 against 0.99127 mV) and rf_mv by 0.2%, and the run is short (134 s).
+

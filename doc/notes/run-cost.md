@@ -1,0 +1,45 @@
+# The whole run's cost
+
+A machine here may have only 2 cores, and CI allows 120 minutes, so the whole sign-off run
+(`make test`: the unit tests, kw_core.toml and kaowake.toml) has to fit about 200
+core-minutes. `python3 -m kaowake.runcost` (`make cost`, and the last step of `make test`)
+reads every run folder under build/signoff/kw_core and build/signoff/kaowake, takes each
+run's wall time from its files (run.sp to run.log for a deck, command.log.cmd to
+command.log for a command), and prints them with the bench and corner, the sum a bench
+and the total in core-minutes. Where a command runs ngspice itself (the model bench, four
+runs at a time), its runs' own times are added up instead of its wall time. DRC, LVS,
+extraction and the flow's tools have no run folder and are not in the sum.
+
+## Baseline
+
+A clean-clone run of 34299b3 (117 minutes, its first 40 minutes on a machine shared with
+other runs), summed by run-folder times, gave: chain 353 core-minutes (14 runs), the model
+bench 256 (68 runs, its offset samples and level transients most of it), wake 173 (5),
+offset 77 (40), chain58 75 (4), blank 57 (4), det 38 (4), the planted faults 27, startup
+21, and every other bench under 15. Those run folders are not on this machine; the
+figures are quoted as they were recorded. The whole run of 222d37a, with the same
+benches, took 108 minutes on 8 cores.
+
+## Levers
+
+Each figure below names its runs. Every run was one ngspice thread, on the 8-core machine
+shared with six to ten other simulations, so wall times compare only within a pair that
+ran side by side.
+
+| Lever | Run | Before | After |
+|---|---|---|---|
+| merged copy of the extracted core (doc/notes/kw_core-reduced-netlist.md) | chain at tt, -50 dBm, commit bd088ff | 2,298 s, margin 3.45165 mV | 1,517 s, margin 3.45179 mV |
+| the same | chain at tt, -20 dBm | 2,763 s, 8 bit errors | 2,033 s, 8 bit errors |
+| reltol 1e-3 in the chain deck (doc/notes/kw_rx-chain-tolerance.md) | chain58 at ss_hot | 1,742 s, margin 3.9815 mV | 1,604 s, margin 3.9114 mV; not kept |
+| gear at a 100 ps maximum step | chain58 at ss_hot | 1,742 s, 3.9815 mV | 1,163 s, 3.3132 mV (the ones 17% low); not kept |
+| trapezoidal integration at 100 ps | chain at ss_hot, -58 dBm, merged core | 1,127 s, 3.9815 mV | 560 s, 3.9819 mV; kept |
+| the same | chain at tt, -58 dBm, merged core | 1,062 s, 3.6307 mV | 581 s, 3.6301 mV; kept |
+| the same, blank deck | blank at ss_cold | 1,412 s (gear, 25 ps) | 139 s, figures within 0.3%; kept |
+| the same, model level deck | level at ss_hot, -58 dBm | 134 s, det_mv 0.99127 | 46 s, det_mv 0.99936 (0.8%); not kept |
+| offset ramp at 12 uV a clock, on the detector (doc/notes/kw_bb-benches-on-detector.md) | offset at tt, 2 samples | 265 and 255 s (kw_bb alone, 21.6 us) | 103 s each (merged core, 8.35 us) |
+| the det row from the model's -58 dBm run | det bench, 4 corners | 38 core-minutes | none |
+| long rows at their bounding corners | wake, chain58, chain_strong, blank | 5, 4, 2 and 4 runs | 1, 2, 1 and 2 runs; the rest in `make long` and `make strong` |
+
+The chain deck now also starts inside its zeroing (doc/notes/kw_rx-chain-release.md),
+which adds no run time: its 10.1 us hold the release in the first microsecond, where the
+two zeros before the word already were.
