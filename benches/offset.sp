@@ -39,12 +39,15 @@ xzinvn zerob zero 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 .ic v(xbb.dly)={0.4*vdd}
 
 * A - B: 5 mV on top of the detector's own offset while ZERO is high, then a ramp of 12 uV
-* per clock from 0.15 mV to 0.75 mV above it (2 us to 8.25 us). It is a current between the
+* per clock from 0.15 mV to 0.75 mV above it (4 us to 10.25 us). It is a current between the
 * detector's drains, and gd is set to one over the detector's transresistance before the
 * transient. The trip is read to 6 uV either way, which adds 3.5 uV rms to a spread of
 * about 40 uV a sample and halves the ramp's run time.
+* The ramp starts 3 us after the latest release. The kick of the release settles within
+* 0.5 us here, but a baseband ten times slower (the planted CF slip) still holds 7 mV of it
+* at the comparator 1.2 us after ZERO falls, and its run must still give a figure.
 .param offset=5m
-vd d 0 ac 1 PWL(0 {offset} 1.5u {offset} 1.6u {offset + 0.15m} 2u {offset + 0.15m} 8.25u {offset + 0.75m})
+vd d 0 ac 1 PWL(0 {offset} 3.5u {offset} 3.6u {offset + 0.15m} 4u {offset + 0.15m} 10.25u {offset + 0.75m})
 gd xcore.xdet.db xcore.xdet.da d 0 0.1m
 
 .control
@@ -56,7 +59,7 @@ let transresistance = mag(v(outa) - v(outb))/@gd[gain]
 alter @gd[gain] = 1/transresistance
 print transresistance
 
-tran 0.5n 8.35u 0 5n
+tran 0.5n 10.35u 0 5n
 let ab = v(outa) - v(outb)
 let cmp = v(outp) - v(outn)
 let zero = v(zero)

@@ -10,7 +10,7 @@ from kaowake import measure
 
 CLOCK_PERIOD = 125e-9
 CLOCK_DELAY = 1e-9
-RAMP_START = 2e-6
+RAMP_START = 4e-6
 RELEASE_SETTLE = 1e-6
 BEFORE_EDGE = 2e-9
 DOUT_SETTLE = 60e-9
