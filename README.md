@@ -33,49 +33,57 @@ decision; nothing is measured or trimmed.
 ## Results
 
 The datasheet (doc/datasheet.md) gives every figure with its limit, worst corner and run.
-The last whole sign-off run, `.ci/run` on a clean clone of commit 222d37a (1 hour 48 minutes on
-8 cores, 2026-12-26), ended SIGNOFF OPEN: every row not met is on signoff/pending with its
-reason, and the drawn core alone (`signoff run signoff/kw_core.toml`: DRC, LVS, extraction
-and the load error on the extracted netlist) gave SIGNOFF PASS, 73,058 um2. The run makes
-the link model at every corner, the self-test logic's bench and its flow, and the three
-planted faults. The receiver's self-test bench takes 40 to 49 minutes a corner and runs
-outside CI, whose 120 minutes the whole sign-off run nearly fills, from sweeps/long.toml
-(`make selftest`); its pending row says so.
+The figures below come from the whole sign-off run, `.ci/run` on a clean clone of commit
+61c8e1a (2026-12-26, 8 cores). Its spec check of kaowake.toml took 65 minutes and its run
+folders add up to 685 core-minutes by wall time (`make cost`), with three other
+simulations on the machine for its first half. The drawn core alone (`signoff run
+signoff/kw_core.toml`: DRC, LVS, extraction and the load error on the extracted netlist)
+gave SIGNOFF PASS, 73,058 um2. That run ended SIGNOFF FAIL on two faults of its own
+benches, mended in the commits after it: the zero bench stopped at ff_cold on a 20 ns
+step (zero_delay there is 4.58 us on the mended deck, `signoff sim` at ff_cold), and the
+planted CF slip left no model figure, because the offset ramp started before a slow
+baseband had settled. The run costs far more than the 30 minutes that the specification
+aims at; signoff/pending says so (ci_time), and doc/notes/run-cost.md gives each lever.
 
-Figures of the CI run are from the netlists with kw_core as drawn and extracted
-(capacitance only) and the other four cells as schematics.
+Figures of the CI run are from the netlists with kw_core as drawn, extracted (capacitance
+only) and merged (doc/notes/kw_core-reduced-netlist.md), and the other four cells as
+schematics.
 
 | Figure | Result | Run |
 |---|---|---|
-| word at -50 dBm, bit errors | 0 at the four corners and in 8 mismatch samples at tt | CI run |
-| word at -58 dBm, bit errors (no device noise in a transient) | 0 at the four corners; smallest margin at the comparator 3.04 mV (ff_cold) | CI run |
-| wake: first whole word after 10 us from EN rising, host already sending | 0 bit errors at the four corners and after an EN restart at tt | CI run |
+| word at -50 dBm, from the release of the zeroing, bit errors | 0 at the four corners and in 8 mismatch samples at tt; smallest margin 3.37 mV (ff_cold) | CI run |
+| word at -58 dBm, bit errors (no device noise in a transient) | 0 at ss_hot and ff_cold, the bounding corners; margins 3.98 and 3.37 mV | CI run |
+| wake: first whole word after 10 us from EN rising, host already sending | 0 bit errors at ss_hot, the corner of the smallest margin | CI run |
 | supply power, enabled | 2.27 mW at tt (limit 2.4) | CI run |
-| start-up, EN to ready | 4.99 to 7.75 us (limit 10) | CI run |
-| ZERO after EN; comparator inputs settled after ZERO falls | 4.58 to 7.34 us; 0.41 to 0.46 us (row 0.5 us) | CI run |
-| chain offset after zeroing, 3 sigma at A - B, 20 samples | -0.132 to 0.103 mV at ss_hot (row 0.15 mV) | CI run |
-| each tuned load against V*R1/VREF | 0.19% or less at the corners, 4.97% worst of 20 mismatch samples (limit 6%) | CI run |
+| start-up, EN to ready | 5.00 to 7.75 us (limit 10) | CI run |
+| ZERO after EN; comparator inputs settled after ZERO falls | 5.84 to 7.34 us at tt, ss_hot and ss_cold, 4.58 us at ff_cold from the startup bench; 0.41 to 0.46 us (row 0.5 us) | CI run |
+| chain offset after zeroing, 3 sigma at A - B, 20 samples | -0.112 to 0.103 mV at tt, -0.106 to 0.111 mV at ss_hot (row 0.15 mV) | CI run |
+| each tuned load against V*R1/VREF | 0.19% or less at the corners, 5.19% worst of 20 mismatch samples (limit 6%) | CI run |
 | phase margins of the replica and V-to-I loops | 58.4 deg or more (limit 55) | CI run |
-| attenuation of the test path | 39.52 to 40.43 dB (limit 40 +- 1.5) | CI run |
+| attenuation of the test path | 39.52 to 40.43 dB at the corners, 39.45 to 39.61 dB in 8 mismatch samples (limit 40 +- 1.5) | CI run |
 | NF at ss_hot | 4.28 dB (limit 6), schematic | CI run |
-| detector output at -58 dBm | 0.990 mV at ss_hot (row 1.0 mV, missed), 2.41 to 7.70 mV at the others | CI run |
-| noise at the comparator inputs referred to A - B, and frozen at the release | 92 to 135 uV and 94 to 137 uV (rows 40 uV, missed) | CI run |
-| word at -20 dBm | 8 bit errors at tt and ss_cold (row 0, missed) | CI run |
-| missed wakes per word at -58 dBm | 0.37 (ss_hot) to 0.99 (ss_cold) against 1e-3, missed; 3.9e-8 or less with the noise at its 40 uV budget | model, CI run |
-| false wakes per word, no signal | 1.2e-10 at ss_hot, 3.9e-7 to 1.3e-5 at the others, against 2.2e-9 | model, CI run |
+| detector output at -58 dBm | 0.991 mV at ss_hot (row 1.0 mV, missed), 2.41 to 7.70 mV at the others | model's level run, CI run |
+| baseband pole with the detector as its source; the detector's own pole | 4.14 to 4.70 MHz; 9.2 to 11.2 MHz | CI run |
+| noise at the comparator inputs referred to A - B, and frozen with ZERO high | 92 to 135 uV and 49 to 74 uV (rows 40 uV, missed) | CI run |
+| word at -20 dBm | 8 bit errors at ss_cold (row 0, missed) | CI run |
+| missed wakes per word at -58 dBm | 0.015 (ss_hot), 0.22 (tt), 0.41 (ff_cold), 0.45 (ss_cold) against 1e-3, missed | model, CI run |
+| false wakes per word, no signal | 5.5e-22 (ss_hot) and 4.7e-12 (tt), met; 9.7e-9 (ss_cold) and 1.1e-8 (ff_cold), missed against 2.2e-9 | model, CI run |
 | model against transistors, A - B at -50 dBm | 0.17 dB at tt (limit 1 dB) | model, CI run |
-| comparator's own noise referred to A - B (estimate) | 7.8 to 13.1 uV | model, CI run |
+| comparator's own noise referred to A - B (estimate) | 7.4 to 13.3 uV | model, CI run |
 | self-test logic | 0 failures and 0 unknown outputs; routed with 0 violations, setup slack 9.645 ns and hold slack 0.107 ns at slow and fast with 5% derate | CI run |
-| self-test from EN rising, -10 dBm at TESTIN, kw_selftest in d_cosim | count 0 and ST_PASS at the four corners; smallest margin at the comparator inputs 3.40 mV (ff_cold), ST_DONE 16.4 to 19.1 us after EN (doc/notes/kw_rx-selftest-bench.md) | selftest at each corner on d30bc46, with MCB1 of kw_lna at 2.35 um |
+| self-test from EN rising, -10 dBm at TESTIN, kw_selftest in d_cosim | count 0 and ST_PASS at the four corners; smallest margin at the comparator inputs 3.40 mV (ff_cold), ST_DONE 16.4 to 19.1 us after EN (doc/notes/kw_rx-selftest-bench.md) | selftest at each corner on d30bc46, unmerged core, with MCB1 of kw_lna at 2.35 um |
 
-The model blames every missed word on the noise: the chain offset at 3 sigma with the
-noise frozen at the release brings the lowest trip point near zero, and the noise at each
-decision is 92 to 135 uV, so the zeros err (doc/model.md). It would need 55 to 62 uV, and
-no setting of ITH makes up for the noise at ss_hot (doc/notes/model-miss-rate.md). The crossings of the
+The model blames every missed word on the noise at the decision. With the frozen noise
+taken in its own state (ZERO high, doc/notes/kw_rx-frozen-noise.md) the 3 sigma chain
+offset is 0.20 to 0.25 mV at A - B, half of the earlier estimate, and ss_hot misses 1.5%
+of the words, but the zeros of the cold corners still err, because the noise at each
+decision is 109 to 135 uV there. The model would need 53 to 63 uV (doc/model.md,
+doc/notes/model-miss-rate.md). The crossings of the
 specification's ranges are in doc/crossings.md (`make crossings`), the 1010 and 1100
 patterns in doc/patterns.md (`make patterns`), and the chain at raised levels in
-doc/strong.md (`make strong`). One chain run (10.1 us of simulated time) takes about 26
-minutes on one core with the extracted core while seven other runs share the machine.
+doc/strong.md (`make strong`). None of these three was run again on the merged core or
+the chain's new release and integration. With both, one chain run (10.1 us of simulated
+time) took 10 to 18 minutes on one core while seven to ten other runs shared the machine.
 
 ![kw_core as drawn](doc/kw_core_layout.png)
 
@@ -117,13 +125,16 @@ scipy and pytest (matplotlib for the datasheet's plots), and the IHP SG13G2 kit 
 PDK_ROOT. signoff's verdict is its last line; only SIGNOFF PASS is signed off.
 While figures stand on signoff/pending the verdict is SIGNOFF OPEN.
 
-Build the netlists, draw kw_core and extract it:
+Build the netlists, draw kw_core, extract it and merge its parallel units
+(kaowake/reduce.py writes build/extracted/kw_core_merged.spice, which kaowake.toml
+simulates):
 
     make netlists
 
 Then sign off, which runs the unit tests, then `signoff run signoff/kw_core.toml` (the
 drawn core's DRC, LVS and load error) and `signoff run signoff/kaowake.toml` (the whole
-receiver with kw_core as extracted, the self-test logic and its flow):
+receiver with kw_core as extracted and merged, the self-test logic and its flow), and
+prints each run's wall time and their sum in core-minutes (`make cost` prints it again):
 
     make test
 
@@ -131,7 +142,9 @@ Outside CI, `make chain` runs the chain once at the typical corner, `make crossi
 each block's shortest bench at the crossings of the specification's ranges into
 doc/crossings.md, `make patterns` runs the chain with the 1010 and 1100 patterns and four
 clock phases into doc/patterns.md, `make strong` runs the chain at -40, -30 and -20 dBm into
-doc/strong.md, `make selftest` and `make idle` run the receiver in self-test and the
-supply current with EN low at the four corners (sweeps/long.toml), `make model` runs the
+doc/strong.md, `make long` runs wake, chain58 and the blanking at the four corners and
+wake after a restart into doc/long.md (the whole run keeps their bounding corners),
+`make selftest` and `make idle` run the receiver in self-test and the supply current with
+EN low at the four corners (sweeps/long.toml), `make model` runs the
 link model alone, and `make datasheet-plots` draws the datasheet's plots from a whole
 sign-off run.

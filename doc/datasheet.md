@@ -11,9 +11,11 @@ tuned attenuator with a PRBS and counts the comparator's agreements.
 
 Each figure below names the run that made it and says whether it comes from the model,
 from the schematics (kw_lna, kw_bb, kw_cmp, kw_att) with kw_core as drawn and extracted
-(capacitance only), or from the layout alone. "CI run" is `.ci/run` on a clean clone of
-commit 222d37a (2026-12-26, SIGNOFF OPEN), which makes the model at every corner as well;
-its circuits are the ones described here. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V,
+(capacitance only, its parallel units merged), or from the layout alone. "CI run" is
+`.ci/run` on a clean clone of commit 61c8e1a (2026-12-26), which makes the model at every
+corner as well; its circuits are the ones described here. That run ended SIGNOFF FAIL on
+two faults of its benches, mended after it (README, Results): the zero bench stopped at
+ff_cold, and the planted CF slip left the model no offset figure. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V,
 85 C), ss_cold (1.08 V, -20 C) and ff_cold (1.32 V, -20 C), with the passives at wcs for
 slow and bcs for fast MOS.
 
@@ -72,39 +74,39 @@ reason.
 
 | Quantity | Limit | Result | Source |
 |---|---|---|---|
-| missed wakes per word, -58 dBm | 1e-3 or less | 0.99 (ss_cold), 0.94 (ff_cold), 0.76 (tt), 0.37 (ss_hot): missed | model |
-| the same with the noise and frozen noise at their 40 uV budgets | | 3.9e-8 (ff_cold) or less | model |
-| false wakes per word, no signal | 2.2e-9 or less | 1.3e-5 (ss_cold), 1.2e-5 (ff_cold), 3.9e-7 (tt): missed; 1.2e-10 (ss_hot) | model |
-| missed wakes per word, -64 dBm (stretch) | 1e-3 or less | 1.0 at tt and ss_hot, 0.998 at ss_cold, 0.979 at ff_cold | model |
-| level for 1e-3 missed wakes per word | | -39.4 dBm (ss_hot), -43.3 (tt), -45.0 (ss_cold), -46.5 (ff_cold) | model |
-| noise at A - B that would give 1e-3 missed wakes, -58 dBm | | 55.1 (ff_cold) to 62.0 uV (ss_hot) | model |
+| missed wakes per word, -58 dBm | 1e-3 or less | 0.45 (ss_cold), 0.41 (ff_cold), 0.22 (tt), 0.015 (ss_hot): missed | model |
+| the same with the noise and frozen noise at their 40 uV budgets | | 3.2e-7 (tt) or less | model |
+| false wakes per word, no signal | 2.2e-9 or less | 1.1e-8 (ff_cold), 9.7e-9 (ss_cold): missed; 4.7e-12 (tt), 5.5e-22 (ss_hot) | model |
+| missed wakes per word, -64 dBm (stretch) | 1e-3 or less | 1.0 at tt and ss_hot, 0.57 at ss_cold and ff_cold | model |
+| level for 1e-3 missed wakes per word | | -43.9 dBm (ss_hot), -44.5 (tt), -45.8 (ss_cold), -47.6 (ff_cold) | model |
+| noise at A - B that would give 1e-3 missed wakes, -58 dBm | | 52.6 (tt) to 63.1 uV (ss_hot) | model |
 | model against transistors, A - B at -50 dBm | 1 dB or less at tt | 0.17 dB at tt (0.15 at ss_hot, 2.2 at ff_cold, 3.4 at ss_cold) | model and extracted |
-| intersymbol interference, largest share of a one at another decision | 1% or less | 0.10% (ss_hot) to 0.20% (ff_cold) | model |
+| intersymbol interference, largest share of a one at another decision | 1% or less | 0.10% (ss_hot) to 0.20% (ff_cold), from a step between the detector's drains | model |
 
-Every missed word at -58 dBm comes from the zeros. The chain offset at 3 sigma together
-with the noise frozen when ZERO falls (0.30 to 0.42 mV at A - B) brings the lowest trip
-point to -0.02 to 0.14 mV, while the noise at each decision is 92 to 135 uV. The level
-for 1e-3 is therefore not a sensitivity in the usual sense: the zeros' errors do not
-depend on the level, and only the coupling's undershoot after each one, which grows with
-the level, pushes the zeros away from the trip at strong signals. With the noise and the
-frozen noise at their 40 uV budgets the model meets 1e-3 from -59.0 dBm at ss_hot,
--63.0 dBm at tt, -66.4 dBm at ff_cold and -67.9 dBm at ss_cold (dashed curves below).
-A higher ITH would help tt and the cold corners, whose ones stand far above the trip, but
-ITH is one setting for every corner and ss_hot bounds it. There the best trip point,
-0.51 mV at A - B, still misses 0.15 of the words (doc/notes/model-miss-rate.md).
+Most missed words at -58 dBm come from the zeros. The chain offset at 3 sigma together
+with the noise frozen when ZERO falls (0.20 to 0.25 mV at A - B, the frozen part now from
+a .noise with ZERO held high) brings the lowest trip point to 0.14 to 0.27 mV, while the
+noise at each decision is 92 to 135 uV. At ss_hot, where the ones are weakest, the model
+misses 1.5% of the words; at the cold corners the zeros sit only about 1.3 sigma of their
+noise under the lowest trip. The level for 1e-3 is therefore not a sensitivity in the usual
+sense: the zeros' errors hardly depend on the level. With the noise and the frozen noise
+at their 40 uV budgets the model gives 3.2e-7 or less at every corner. A higher ITH would
+help tt and the cold corners, whose ones stand far above the trip, but ITH is one setting
+for every corner and ss_hot bounds it. There the best trip point, 0.49 mV at A - B, still
+misses 7.7e-3 of the words (doc/notes/model-miss-rate.md).
 
 ### Receiver on transistors (CI run, extracted core)
 
 | Quantity | Limit | Result |
 |---|---|---|
-| 16-bit word at -50 dBm, bit errors | 0 at every corner and over mismatch | 0 at the four corners and in 8 mismatch samples at tt |
-| word at -58 dBm, bit errors (no device noise in a transient) | 0 | 0 at the four corners; smallest margin at the comparator 3.04 mV (ff_cold) |
-| word at -20 dBm, bit errors | 0 | 8 at tt and ss_cold: missed |
+| 16-bit word at -50 dBm, from the release of the zeroing, bit errors | 0 at every corner and over mismatch | 0 at the four corners and in 8 mismatch samples at tt; smallest margin 3.37 mV (ff_cold) |
+| word at -58 dBm, bit errors (no device noise in a transient) | 0 | 0 at ss_hot and ff_cold, the bounding corners; margins 3.98 and 3.37 mV |
+| word at -20 dBm, bit errors | 0 | 8 at ss_cold: missed |
 | largest level of -40, -30 and -20 dBm at which the word is still sliced | | -40 dBm at ss_cold and ff_cold, -30 dBm at tt, -20 dBm at ss_hot (`make strong` on af27654, with MCB1 of kw_lna at 2.35 um, doc/strong.md) |
-| first whole word after 10 us from EN rising, host already sending at -50 dBm | 0 | 0 at the four corners, and after an EN restart at tt |
+| first whole word after 10 us from EN rising, host already sending at -50 dBm | 0 | 0 at ss_hot (the other corners and the restart last ran on 222d37a, 0 each) |
 | supply power, enabled, tt and 1.2 V | 2.4 mW or less | 2.27 mW |
 | supply power, enabled, other corners | | 1.73 mW (ss_cold) to 2.91 mW (ff_cold) |
-| start-up, EN to the chain settled | 10 us or less | 7.75 us (ss_hot, ss_cold), 4.99 us (ff_cold) |
+| start-up, EN to the chain settled | 10 us or less | 7.75 us (ss_hot, ss_cold), 5.00 us (ff_cold) |
 | ZERO after EN rising, and after a 1 us low | 4.5 to 7.5 us | 4.58 (ff_cold) to 7.34 us (ss_cold) |
 | comparator inputs settled after ZERO falls | 0.5 us or less | 0.46 us (ss_hot) |
 | supply current, EN low | | 2.05 uA (ss_hot), of which 2.00 uA is the host's ITH through kw_bb's ITH mirror; the IP's own current is 0.4 nA (ss_cold) to 47 nA (ss_hot) (idle bench at each corner, `signoff sim ... idle` on af27654, with MCB1 of kw_lna at 2.35 um) |
@@ -119,16 +121,17 @@ ITH is one setting for every corner and ss_hot bounds it. There the best trip po
 | RF at the detector, -58 dBm | 24 mV or more | 16.75 mV (ss_hot): missed |
 | detector output A - B, -58 dBm | 1.0 mV or more | 0.990 mV (ss_hot): missed; 2.41 (tt), 5.34 (ff_cold), 7.70 mV (ss_cold) |
 | noise at A - B over 7 MHz | 150 uV or less | 143.4 uV (ss_cold) |
-| noise at the comparator inputs referred to A - B, from 1 kHz | 40 uV or less | 134.7 uV (ss_cold): missed |
-| the same, frozen when ZERO falls (estimate from .noise) | 40 uV or less | 136.9 uV (ss_cold): missed |
-| comparator's own noise referred to A - B (estimate from .noise) | | 7.8 to 13.1 uV (model runs) |
-| trip point referred to A - B | 0.363 to 0.491 mV | 0.390 (ff_cold) to 0.461 mV (ss_hot) |
-| chain offset after zeroing, 3 sigma about the mean, 20 samples | 0.15 mV or less | -0.132 to 0.103 mV (ss_hot) |
-| baseband pole | 4 to 5 MHz | 4.09 (ss_hot) to 4.42 MHz (ff_cold) |
+| noise at the comparator inputs referred to A - B, from 1 kHz | 40 uV or less | 134.8 uV (ss_cold): missed |
+| noise frozen when ZERO falls, .noise with ZERO high across both C_c | 40 uV or less | 74.3 uV (ss_cold), 57.0 (tt): missed |
+| comparator's own noise referred to A - B (estimate from .noise) | | 7.4 to 13.3 uV (model runs) |
+| trip point referred to A - B, on the detector | 0.363 to 0.491 mV | 0.367 (ff_cold) to 0.469 mV (ss_hot) |
+| chain offset after zeroing, 3 sigma about the mean, 20 samples | 0.15 mV or less | -0.112 to 0.103 mV (tt), -0.106 to 0.111 mV (ss_hot) |
+| baseband pole, with the detector as its source | 4 to 5 MHz | 4.14 (ss_hot) to 4.70 MHz (ff_cold) |
+| detector's output pole; both poles together | | 9.2 (ss_cold) to 11.2 MHz; 3.31 (ss_cold) to 3.72 MHz (ff_cold) |
 | coupling leak time constant | 400 us or more | 425 us (ff_cold) |
-| each tuned load against V*R1/VREF, extracted core | 6% or less | 0.19% (ff_cold); 4.97% worst of 20 mismatch samples at tt |
+| each tuned load against V*R1/VREF, extracted core | 6% or less | 0.19% (ff_cold); 5.19% worst of 20 mismatch samples at tt (merged core) |
 | replica loop and V-to-I loop phase margin | 55 deg or more | 58.4 deg (replica, ss_cold), 63.5 deg (V-to-I, ff_cold) |
-| attenuation of the test path, 400 MHz | 38.5 to 41.5 dB | 39.52 (tt) to 40.43 dB (ss_cold) |
+| attenuation of the test path, 400 MHz | 38.5 to 41.5 dB | 39.52 (tt) to 40.43 dB (ss_cold); 39.45 to 39.61 dB in 8 mismatch samples at tt |
 | every biased device from the edge of its region | 100 mV or more | 102.5 mV (ss_cold) |
 
 ### Layout and logic
