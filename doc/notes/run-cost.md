@@ -43,3 +43,34 @@ ran side by side.
 The chain deck now also starts inside its zeroing (doc/notes/kw_rx-chain-release.md),
 which adds no run time: its 10.1 us hold the release in the first microsecond, where the
 two zeros before the word already were.
+
+## The whole run of 61c8e1a
+
+`.ci/run` on a clean clone of 61c8e1a (8 cores, 2026-12-26) with every lever above but
+the later offset start: the spec check of kaowake.toml took 65 minutes (3,900 s), and
+`make cost` on its run folders gave 685 core-minutes:
+
+| Bench | Runs | Core-minutes |
+|---|---|---|
+| chain (4 corners, 8 mismatch samples, chain_strong at ss_cold) | 13 | 255.3 |
+| model (4 corners, 17 ngspice runs each) | 4 | 250.1 |
+| offset (20 samples at tt and at ss_hot) | 40 | 82.0 |
+| startup | 4 | 23.0 |
+| chain58 (ss_hot, ff_cold) | 2 | 22.3 |
+| wake (ss_hot) | 1 | 21.6 |
+| att (4 corners, 8 samples) | 12 | 11.2 |
+| blank (ss_cold, tt at -20 dBm) | 2 | 7.6 |
+| every other bench | 68 | 12.2 |
+
+The figure overstates the work. The model bench runs four ngspice processes at a time
+inside one of signoff's eight places, and three chain runs of another measurement shared
+the machine for the first half of the run, so up to twenty simulations ran on eight cores
+and each run's wall time stretched. The 65 minutes on 8 cores bound the work at 520
+core-minutes. The run at -20 dBm alone (chain_strong) took 50 minutes, and the eight
+chain runs that started together took 16 to 18 minutes each, where one of them took 10
+minutes beside six other runs.
+
+It is still far over the 200 core-minutes that let CI pass on 2 cores, and over the 30
+minutes that the specification aims at, so signoff/pending keeps the row ci_time. What is
+left is mostly the chain's 400 MHz transient (12 locked runs of 10.1 us at a 100 ps step,
+about 100,000 points each) and the model's and the offset bench's 72 offset samples.
