@@ -66,9 +66,9 @@ The figure overstates the work. The model bench runs four ngspice processes at a
 inside one of signoff's eight places, and three chain runs of another measurement shared
 the machine for the first half of the run, so up to twenty simulations ran on eight cores
 and each run's wall time stretched. The 65 minutes on 8 cores bound the work at 520
-core-minutes. The run at -20 dBm alone (chain_strong) took 50 minutes, and the eight
-chain runs that started together took 16 to 18 minutes each, where one of them took 10
-minutes beside six other runs.
+core-minutes. The eight chain runs that started together took 16 to 18 minutes each, and
+the four mismatch samples and the run at -20 dBm that ran beside the model bench 22 to 24,
+where one chain run took 10 minutes beside six other runs.
 
 It is still far over the 200 core-minutes that let CI pass on 2 cores, and over the 30
 minutes that the specification aims at, so signoff/pending keeps the row ci_time. What is
