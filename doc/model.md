@@ -117,6 +117,36 @@ runs' model.json, model.best_trip gives 1.17 mV (5e-17) at tt, 0.50 mV (0.17) at
 every corner and ss_hot bounds it, so no choice of it meets the row
 (doc/notes/model-miss-rate.md).
 
+### With the frozen noise in its own state
+
+The whole run of 61c8e1a takes the frozen noise from a .noise with ZERO held high
+(benches/cmpnoise.sp, doc/notes/kw_rx-frozen-noise.md), the trip, gain, offset and pulse
+response from benches on the real detector (doc/notes/kw_bb-benches-on-detector.md), and
+kw_core from the merged copy of its extraction. The frozen noise is 57.0, 48.9, 74.3 and
+66.2 uV at tt, ss_hot, ss_cold and ff_cold, against the estimate's 100 to 137 uV, and the
+offset samples' sigma is 0.034 to 0.049 mV:
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| miss_rate (limit 1e-3) | 0.22 | 0.0155 | 0.452 | 0.409 |
+| miss_rate_noise_budget | 3.2e-07 | 4.3e-11 | 1.6e-10 | 2.7e-07 |
+| noise_for_target_uv | 52.6 | 63.1 | 61.2 | 52.8 |
+| false_wake (limit 2.2e-9) | 4.7e-12 | 5.5e-22 | 9.7e-09 | 1.1e-08 |
+| det58_mv, model and transistors | 2.418, 2.412 | 0.992, 0.991 | 7.706, 7.703 | 5.368, 5.339 |
+| agreement_db (limit 1 dB at tt) | 0.17 | 0.15 | 3.38 | 2.24 |
+| offset_mean_mv, offset_3sigma_mv | -0.010, 0.225 | -0.000, 0.204 | -0.010, 0.245 | -0.007, 0.228 |
+| noise_uv, comparator_noise_uv, mixed_noise_uv | 99.1, 9.5, 29.5 | 92.0, 13.3, 12.2 | 134.8, 8.7, 89.8 | 108.9, 7.4, 66.1 |
+| trip_mv | 0.410 | 0.469 | 0.420 | 0.367 |
+| isi_pct | 0.14 | 0.10 | 0.12 | 0.20 |
+| sensitivity_dbm | -44.5 | -43.9 | -45.8 | -47.6 |
+| best_trip_mv (miss_rate_best_trip) | 1.18 (2.9e-21) | 0.49 (0.0077) | 3.51 (2.1e-127) | 2.46 (5.1e-93) |
+
+The smaller 3 sigma offset lifts the lowest trip point to 0.14 to 0.27 mV. ss_hot now
+misses 1.5% of the words, most of them ones, and the best trip there still misses 0.77%.
+At the cold corners and tt the zeros still err, because the noise at each decision (99 to
+135 uV) is about as large as the lowest trip. The noise that would meet the row is 53 to
+63 uV, so the noise at the decision remains what the rate is owed to.
+
 The model agrees with the transistors within 0.2 dB at tt and ss_hot. At the cold corners
 the transistors' A - B at -50 dBm falls short of the curve fitted at the weak levels
 (48.5 mV against 71.2 mV at ss_cold), so the curve overshoots there. The specification
