@@ -142,7 +142,7 @@ offset samples' sigma is 0.034 to 0.049 mV:
 | best_trip_mv (miss_rate_best_trip) | 1.18 (2.9e-21) | 0.49 (0.0077) | 3.51 (2.1e-127) | 2.46 (5.1e-93) |
 
 The smaller 3 sigma offset lifts the lowest trip point to 0.14 to 0.27 mV. ss_hot now
-misses 1.5% of the words, most of them ones, and the best trip there still misses 0.77%.
+misses 1.5% of the words, and the best trip there still misses 0.77%.
 At the cold corners and tt the zeros still err, because the noise at each decision (99 to
 135 uV) is about as large as the lowest trip. The noise that would meet the row is 53 to
 63 uV, so the noise at the decision remains what the rate is owed to.
