@@ -59,7 +59,9 @@ let transresistance = mag(v(outa) - v(outb))/@gd[gain]
 alter @gd[gain] = 1/transresistance
 print transresistance
 
-tran 0.5n 10.35u 0 5n
+* a largest step of 2 ns: at 5 ns the seed-6 sample at tt stopped on a time step too small
+* at a clock edge (6.251 us)
+tran 0.5n 10.35u 0 2n
 let ab = v(outa) - v(outb)
 let cmp = v(outp) - v(outn)
 let zero = v(zero)

@@ -42,7 +42,10 @@ gave SIGNOFF PASS, 73,058 um2. That run ended SIGNOFF FAIL on two faults of its 
 benches, mended in the commits after it: the zero bench stopped at ff_cold on a 20 ns
 step (zero_delay there is 4.58 us on the mended deck, `signoff sim` at ff_cold), and the
 planted CF slip left no model figure, because the offset ramp started before a slow
-baseband had settled. The run costs far more than the 30 minutes that the specification
+baseband had settled. The same run on 5a8468a, with both mended, caught the three planted
+faults and took 53 minutes for the spec check, but ended SIGNOFF FAIL too: one offset
+sample (seed 6, tt) stopped on a time step too small, and the offset deck's largest step
+is now 2 ns (doc/notes/run-cost.md). The run costs far more than the 30 minutes that the specification
 aims at; signoff/pending says so (ci_time), and doc/notes/run-cost.md gives each lever.
 
 Figures of the CI run are from the netlists with kw_core as drawn, extracted (capacitance

@@ -74,3 +74,16 @@ It is still far over the 200 core-minutes that let CI pass on 2 cores, and over 
 minutes that the specification aims at, so signoff/pending keeps the row ci_time. What is
 left is mostly the chain's 400 MHz transient (12 locked runs of 10.1 us at a 100 ps step,
 about 100,000 points each) and the model's and the offset bench's 72 offset samples.
+
+## The whole run of 5a8468a
+
+The same run on 5a8468a (the zero deck back at 2 ns, the offset ramp from 4 us), with no
+other simulation on the machine: the spec check took 53 minutes (3,192 s) and `make cost`
+gave 605 core-minutes (the model 257, chain 179, offset 82, chain58 22, wake 20, startup
+15, every other bench under 11). The model's four runs at a time still oversubscribed the
+cores, and the 53 minutes bound the work at 424 core-minutes. That run ended SIGNOFF FAIL
+on its own bench: the offset sample of seed 6 at tt stopped on a time step too small at a
+clock edge (6.251 us), in chain_offset and in the model at tt. The offset deck's largest
+step is now 2 ns, with which the six samples at tt ran (`signoff sim ... offset --corner tt
+--samples 6`, 149 to 169 s each beside other runs); the whole run was not repeated on it.
+
