@@ -34,11 +34,6 @@ def zero_fall(zero):
     return int(below[0])
 
 
-def stored_level(time, zero, ab):
-    """A - B at the instant ZERO falls through half its high level."""
-    return float(ab[zero_fall(zero)])
-
-
 def trip_point(levels, decisions):
     """Midpoint between the first level decided one and the last level decided zero after it.
 
@@ -70,10 +65,12 @@ def gain(levels, before_edges):
 def figures(columns):
     time = columns["time"]
     vdd = np.max(columns["dout"])
-    stored = stored_level(time, columns["zero"], columns["ab"])
+    # A - B stored at the instant ZERO falls through half its high level
+    fall = zero_fall(columns["zero"])
+    stored = float(columns["ab"][fall])
     if RAMP_START < time[0] or RAMP_START > time[-1]:
         raise measure.MeasureError("the record does not reach the ramp")
-    released = time[zero_fall(columns["zero"])]
+    released = time[fall]
     if released > RAMP_START - RELEASE_SETTLE:
         raise measure.MeasureError(f"ZERO falls at {1e6 * released:.2f} us, too late for the release to settle before the ramp")
 
