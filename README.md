@@ -54,7 +54,7 @@ schematics.
 
 | Figure | Result | Run |
 |---|---|---|
-| word at -50 dBm, from the release of the zeroing, bit errors | 0 at the four corners and in 8 mismatch samples at tt; smallest margin 3.37 mV (ff_cold) | CI run |
+| word at -50 dBm, from the release of the zeroing, bit errors (no device noise in a transient) | 0 at the four corners and in 8 mismatch samples at tt; smallest margin 3.37 mV (ff_cold) | CI run |
 | word at -58 dBm, bit errors (no device noise in a transient) | 0 at ss_hot and ff_cold, the bounding corners; margins 3.98 and 3.37 mV | CI run |
 | wake: first whole word after 10 us from EN rising, host already sending | 0 bit errors at ss_hot, the corner of the smallest margin | CI run |
 | supply power, enabled | 2.27 mW at tt (limit 2.4) | CI run |
@@ -113,7 +113,7 @@ spice/kw_board.spice and is used only by the benches.
 | TESTIN, ATT | in, out | tester tone in, attenuated tone out to the antenna node |
 | DOUT | out | sliced bit, updated on each rising CLK |
 | CLK | in | 8 MHz decision clock |
-| EN | in | enable, active high; low opens every bias path |
+| EN | in | enable, active high; low opens every bias path but the ITH mirror, which carries the host's ITH from VDD for as long as the host draws it. EN must rise only after VDD is within 1.08 to 1.32 V. The zeroing is timed from EN alone, so with EN high while the supply ramps, ZERO falls before the chain is biased and the receiver misreads with no signal (DOUT stays high at ss_cold). |
 | V, VREF | in | references, 150 mV and 200 mV, from 1 kohm |
 | ITH | in | threshold current drawn out of the pin, 2 uA for about 0.43 mV at A - B (tt) |
 | ZERO | out | high while EN is low and for 4.5 to 7.5 us after EN rises; the self-test tone must stay off while it is high |

@@ -39,7 +39,7 @@ slow and bcs for fast MOS.
 | RFIN | in | RF from the board match (series C_m 0.68 pF, shunt 150 nH with Q = 15, 0.2 pF of pad) |
 | DOUT | out | sliced bit, updated on each rising CLK and held for the cycle; drives one logic input and 20 fF |
 | CLK | in | 8 MHz decision clock |
-| EN | in | enable, active high; low opens every bias path, restarts the zeroing and resets the latch |
+| EN | in | enable, active high; low restarts the zeroing, resets the latch and opens every bias path but the ITH mirror, which carries the host's ITH from VDD for as long as the host draws it. EN must rise only after VDD is within 1.08 to 1.32 V. The zeroing is timed from EN alone, so with EN high while the supply ramps, ZERO falls before the chain is biased and the receiver misreads with no signal (DOUT stays high at ss_cold). |
 | V, VREF | in | references, 150 mV and 200 mV, each from 1 kohm |
 | ITH | in | threshold current drawn out of the pin by the host, 2 uA |
 | ZERO | out | high while EN is low and for 4.5 to 7.5 us after EN rises |
@@ -61,7 +61,7 @@ ST_DONE, ST_PASS and ST_ERR out (doc/notes/kw_selftest-operation.md).
 | ITH | 2 uA drawn out of the pin |
 | CLK | 8 MHz; the comparator decides four times a bit |
 | data rate | 2 Mb/s, OOK, the host's word sent MSB first |
-| EN and the listening window | the host raises EN; ZERO falls 4.5 to 7.5 us later and the chain is ready by 10 us. The leaks hold the zeroed level for as long as EN stays high (leak time constant 425 us or more), and each EN rising starts a new zeroing |
+| EN and the listening window | the host raises EN; ZERO falls 4.5 to 7.5 us later and the chain is ready by 10 us. EN must rise only after VDD is within 1.08 to 1.32 V. The zeroing is timed from EN alone, so with EN high while the supply ramps, ZERO falls before the chain is biased and the receiver misreads with no signal (DOUT stays high at ss_cold). The leaks hold the zeroed level for as long as EN stays high (leak time constant 425 us or more), and each EN rising starts a new zeroing |
 | self-test | TESTIN -10 dBm CW from 50 ohm and CLK from the tester, ST_EN raised with EN |
 
 ## Electrical characteristics
@@ -99,7 +99,7 @@ misses 7.7e-3 of the words (doc/notes/model-miss-rate.md).
 
 | Quantity | Limit | Result |
 |---|---|---|
-| 16-bit word at -50 dBm, from the release of the zeroing, bit errors | 0 at every corner and over mismatch | 0 at the four corners and in 8 mismatch samples at tt; smallest margin 3.37 mV (ff_cold) |
+| 16-bit word at -50 dBm, from the release of the zeroing, bit errors (no device noise in a transient) | 0 at every corner and over mismatch | 0 at the four corners and in 8 mismatch samples at tt; smallest margin 3.37 mV (ff_cold) |
 | word at -58 dBm, bit errors (no device noise in a transient) | 0 | 0 at ss_hot and ff_cold, the bounding corners; margins 3.98 and 3.37 mV |
 | word at -20 dBm, bit errors | 0 | 8 at ss_cold: missed |
 | largest level of -40, -30 and -20 dBm at which the word is still sliced | | -40 dBm at ss_cold and ff_cold, -30 dBm at tt, -20 dBm at ss_hot (`make strong` on af27654, with MCB1 of kw_lna at 2.35 um, doc/strong.md) |
