@@ -87,3 +87,13 @@ clock edge (6.251 us), in chain_offset and in the model at tt. The offset deck's
 step is now 2 ns, with which the six samples at tt ran (`signoff sim ... offset --corner tt
 --samples 6`, 149 to 169 s each beside other runs); the whole run was not repeated on it.
 
+
+## The whole run of eafd1fc
+
+`.ci/run` on a clean clone of eafd1fc, which carries the 2 ns offset step and changes
+only documents after it, with an empty HOME and no other simulation on the machine (8
+cores), took 57 minutes and ended with both checks as expected: kw_core.toml SIGNOFF PASS,
+kaowake.toml SIGNOFF OPEN on its pending rows, with the three planted faults caught in
+385 s. The spec check took 49.5 minutes (2,968 s). `make cost` gave 633 core-minutes
+(the model 288, chain 156, offset 79, the planted faults 25, chain58 24, wake 20, startup
+12, every other bench under 8). All 40 offset samples ran, each in 1.7 to 2.3 minutes.
